@@ -10,12 +10,14 @@ import numpy as np
 
 from hopin import measure
 from hopin.bench import ROOT, BenchError, Corner, emit, main
-from hopin.response import OUTPUT_LOAD, ac_figures
+from hopin.response import OUTPUT_LOAD, ac_figures, analog_deck
 
 PERIOD = 25e-9
 ENABLE_AT = 0.2e-6
 HOLD_OFF = 256
 CYCLE_LIMIT = 300
+BURST_AT = 1e-6
+BURST = 1e-6
 
 
 def compile_fsm(corner):
@@ -28,15 +30,10 @@ def compile_fsm(corner):
     return image
 
 
-def transient_deck(corner, ftone, image):
+def calibration_deck(corner, ftone, image):
     vdd = corner.vdd
     cal_at = ENABLE_AT + (HOLD_OFF + 8) * PERIOD
-    signal_at = cal_at + (CYCLE_LIMIT + 4) * PERIOD
-    signal_end = signal_at + 1e-6
-    stop = signal_end + 1e-6
-    # the burst is two sines, the second cancelling the first after a whole number of periods
-    periods = round(1e-6 * ftone)
-    burst_end = signal_at + periods / ftone
+    stop = cal_at + (CYCLE_LIMIT + 4) * PERIOD
     return f"""hopin calibration
 {corner.includes()}
 .model hopin_fsm_model d_cosim simulation="ivlng" sim_args=["{image}"]
@@ -44,15 +41,22 @@ def transient_deck(corner, ftone, image):
 vdd vdd 0 pwl(0 0 100n {vdd})
 vss vss 0 0
 
-* digital pins through 50 ohm with 0.5 ns edges
+* digital pins through 50 ohm
 ven enable_source 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 0.5e-9} {vdd})
 rven enable_source enable 50
-vclk clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})
-rvclk clk_source clk 50
 vcal cal_source 0 pwl(0 0 {cal_at} 0 {cal_at + 0.5e-9} {vdd})
 rvcal cal_source cal_start 50
 vq0 q0 0 {vdd}
 vq1 q1 0 0
+
+* clock
+* The clock pin feeds only the FSM's receiver, which times it at mid supply,
+* so its shape reaches no analog block. A pulse source puts four breakpoints
+* in every period, each restarting the step from a few ps, and rounded
+* edges still cost 60% more CPU in the search than a sine, so the bench drives
+* a full-swing sine.
+vclk clk_source 0 sin({vdd / 2} {vdd / 2} {1 / PERIOD})
+rvclk clk_source clk 50
 
 * tone, 400 mVpp differential from 50 ohm per side
 vtonep tone_source_p 0 sin(0 0.1 {ftone})
@@ -60,13 +64,9 @@ vtonen tone_source_n 0 sin(0 -0.1 {ftone})
 rtonep tone_source_p tone_p 50
 rtonen tone_source_n tone_n 50
 
-* interferer burst at the tone frequency, 200 mVpp differential
-vsigp1 sig_a_p 0 sin(0 0.05 {ftone} {signal_at})
-vsigp2 sig_source_p sig_a_p sin(0 -0.05 {ftone} {burst_end})
-vsign1 sig_a_n 0 sin(0 -0.05 {ftone} {signal_at})
-vsign2 sig_source_n sig_a_n sin(0 0.05 {ftone} {burst_end})
-rsigp sig_source_p in_p 50
-rsign sig_source_n in_n 50
+* quiet signal input
+rsigp in_p 0 50
+rsign in_n 0 50
 
 xdut in_p in_n tone_p tone_n out_p out_n clk enable cal_start q0 q1 cal_done
 + code0 code1 code2 code3 code4 code5 code6 code7 vdd vss hopin
@@ -76,17 +76,27 @@ xdut in_p in_n tone_p tone_n out_p out_n clk enable cal_start q0 q1 cal_done
 .control
 set num_threads=1
 save clk cal_start cal_done code0 code1 code2 code3 code4 code5 code6 code7 xdut.half
-+ in_p in_n out_p out_n vdd#branch
 * the flip-flop decides on edges tens of ps apart, which the default
 * truncation error control steps over
-option reltol=1e-3 trtol=1
+option reltol=1e-3 trtol=1 klu
+stop when v(cal_done) > {vdd / 2}
 tran 1n {stop} 0 1n
 wrdata {corner.path('events.txt')} v(clk) v(cal_start) v(cal_done)
 wrdata {corner.path('code.txt')} v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.half)
-wrdata {corner.path('tones.txt')} v(in_p,in_n) v(out_p,out_n) vdd#branch
 .endc
 .end
-""", cal_at, signal_at, burst_end, stop
+"""
+
+
+def rejection_deck(corner, code, half, ftone):
+    """The analog part at the kept code: settled idle, then the interferer burst."""
+    stop = BURST_AT + BURST
+    analyses = f"""option reltol=1e-3 klu
+tran 0.5n {stop} 0 0.5n
+wrdata {corner.path('tones.txt')} v(in_p,in_n) v(out_p,out_n) vdd#branch"""
+    stimulus = f"dc 0 sin(0 0.05 {ftone} {BURST_AT})"
+    return analog_deck(corner, code, half, "save in_p in_n out_p out_n vdd#branch", analyses,
+                       stimulus=stimulus)
 
 
 def columns(table, count):
@@ -98,8 +108,7 @@ def run():
     corner = Corner()
     ftone = corner.parameter("ftone", 20e6)
     image = compile_fsm(corner)
-    deck, cal_at, signal_at, burst_end, stop = transient_deck(corner, ftone, image)
-    corner.run("calibrate", deck)
+    corner.run("calibrate", calibration_deck(corner, ftone, image))
 
     t, (clk, cal_start, cal_done) = columns(measure.read_table(corner.path("events.txt"), 6), 3)
     half_vdd = corner.vdd / 2
@@ -119,13 +128,13 @@ def run():
     emit("code", code)
     emit("half_step", half)
 
+    corner.run("rejection", rejection_deck(corner, code, half, ftone))
     tt, (vin, vout, supply) = columns(measure.read_table(corner.path("tones.txt"), 6), 3)
-    if dones[-1] > signal_at:
-        raise BenchError("cal_done came after the interferer burst began")
-    periods = round(0.5e-6 * ftone)
-    gain_at_tone = measure.amplitude_ratio_db(tt, vin, vout, ftone, periods, end=burst_end)
+    stop = BURST_AT + BURST
+    periods = round(0.5 * BURST * ftone)
+    gain_at_tone = measure.amplitude_ratio_db(tt, vin, vout, ftone, periods, end=stop)
 
-    idle = (tt > burst_end + 0.5e-6) & (tt <= stop)
+    idle = (tt > 0.5 * BURST_AT) & (tt <= BURST_AT)
     if idle.sum() < 10:
         raise BenchError("too few idle samples for the power figure")
     # mean current over the idle window, weighted by the uneven steps

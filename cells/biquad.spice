@@ -12,10 +12,14 @@ xgm2 bpn bpp bpp bpn itune pcas ncas nload cmbp vdd vss vdd vss gm_tuned units=1
 xgm2a bpn bpp bpp bpn itune pcas ncas nload cmbp qe1 qe1b vdd vss gm_tuned units=1
 xgm2b bpn bpp bpp bpn itune pcas ncas nload cmbp qe2 qe2b vdd vss gm_tuned units=2
 xgm2c bpn bpp bpp bpn itune pcas ncas nload cmbp qe4 qe4b vdd vss gm_tuned units=4
-xgm4 lpn lpp bpp bpn itune pcas ncas nload cmbp vdd vss vdd vss gm_tuned units=4
+* gm3 and gm4 alone set w0, so their compression alone moves the notch under
+* a large interferer. gm1, gm2, gmf and gms see equal swings at w0 and
+* compress alike. Twice the degeneration halves the cubic term, and a fifth
+* unit makes up most of the gm that it costs.
+xgm4 lpn lpp bpp bpn itune pcas ncas nload cmbp vdd vss vdd vss gm_tuned units=5 deg=2
 
 * lowpass integrator
-xgm3 bpp bpn lpp lpn itune pcas ncas nload cmlp vdd vss vdd vss gm_tuned units=4
+xgm3 bpp bpn lpp lpn itune pcas ncas nload cmlp vdd vss vdd vss gm_tuned units=5 deg=2 ; as gm4
 
 * summer
 xgmf vip vin sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=13

@@ -153,7 +153,302 @@ simulation that shows it.
        .ac but rejects the live 200 mVpp interferer by only 34.3 dB in transient at the
        same code (CI run of the ``calibrate`` bench, schematic). gm_tuned compresses by
        0.064% at the calibration amplitude alone. A more linear cell costs tuning span and
-       power, so this waits for the next round of the core.
+       power, so this waits for the next round of the core. Its current state is given
+       under case C1.
      - ``calibrate`` bench: ``rejection_db`` is measured in transient with the live
        200 mVpp interferer and set against ``depth_db`` from .ac at the same code
        (``function`` rows, listed); ``gm_tuned`` bench ``compression_pct``.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as a design review, with its netlists, its failure log,
+its pending list and the figures of its clean-clone CI run. Each case below is one that
+the first cut fails, with figures from that run or from the bench named beside them, all
+on the schematic. Each fix went into the plan, and the Fix column says where the circuit
+stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A 200 mVpp interferer at the notch puts 100 mV peak on bp and lp, and the -50 dBc
+       cells compress gm by about 1%, so w0 moves off the interferer. At tt and 20 MHz the
+       live rejection is 34.3 dB against 36.7 dB from .ac at the same code. At 16 MHz,
+       where the tuned cells run at their lowest overdrive, 7 to 10 dB are lost (a live
+       rejection of 29.1 dB against 36.2 dB from .ac at tt, and 29.9 dB against 39.4 dB at
+       ss_cold). The cell linearity was set for the HD3 row and the tone, not for the
+       interferer.
+     - serious
+     - The interferer may move w0 by at most 0.25% and alpha by at most 0.5%, through node
+       scaling of bp and lp with gm1 and gmf of like compression, more linear cells, or
+       both, paid for in the noise budget. A first attempt is in progress. gm3 and gm4
+       alone set w0, so only their compression moves the notch under the interferer, and
+       they now have twice the degeneration and five units instead of four.
+     - ``calibrate`` bench, ``rejection_db`` in transient with the live interferer against
+       ``depth_db`` from .ac at the same code (rows ``function_typical`` and
+       ``function``). Both rows are listed in ``signoff/pending`` with the figures of the
+       last CI run. The core budget table that would share the noise between scaling and
+       linearity does not exist yet.
+   * - C2
+     - Net alpha is 1.4% at code 0 and 2.6% at code 255 at tt, and 10.6% at code 255 at
+       ff_hot. The lead resistors sit on the 0.2 pF floating share only, and a fixed
+       resistor's lead grows with w0 while the cascode's lag stays about constant.
+     - serious
+     - A lead on every integrating capacitor, grounded shares included, that tracks 1/gm
+       (case D3). Not done yet. The case holds.
+     - ``biquad`` block bench, ``alpha_pct_code0`` and ``alpha_pct_code255`` at every
+       corner (rows ``biquad_alpha_code0`` and ``biquad_alpha_code255``), and the
+       ``notch_depth`` rows. All are listed in ``signoff/pending``.
+   * - C3
+     - gm follows the 0.35 power of the tail current, so the tune current spans 6.7:1. The
+       top code loses its cascode headroom at ff_hot (-5.9 mV), the power reaches 6.17 mW
+       at 24 MHz, and at ss_cold code 255 stops at 23.1 MHz, so a 24 MHz calibration clips
+       and errs by 3.6% (``tuning`` and ``calibrate`` benches).
+     - serious
+     - The current span is cut by a steeper cell law, by a reference that follows part of
+       the process spread, or by a coarse band of tuned units chosen by the code's top bits
+       (cases D2 and E1 to E5). The top code keeps 50 mV of headroom at every corner. Not
+       done yet. The case holds.
+     - ``tuning`` bench rows (``tuning_low``, ``tuning_high``, ``tuning_step``) at every
+       corner, the ``gm_tuned_headroom``, ``power`` and ``notch_frequency`` rows, and the
+       crossing runs outside CI. All but ``tuning_step`` are listed in
+       ``signoff/pending``, and so are the crossing runs, which are not run yet.
+   * - C4
+     - DAC units of minimum size at tens of nA match to about 18% (one sigma), so the DAC
+       is not monotonic under mismatch, and its bench overran 30 minutes at ss_cold and
+       ff_hot.
+     - serious
+     - Units sized for 2% matching and for speed together, which sets their current, and a
+       DAC bench that runs in minutes at every corner. Not done yet. The case holds.
+     - ``dac`` block bench, ``dac_monotonic`` at every corner, listed in
+       ``signoff/pending`` as not measured at ss_cold and ff_hot. The bench has no
+       mismatch run yet.
+   * - C5
+     - The bp and lp CM loops are coupled through the gm3 and gm4 tails. The phase margin
+       is 38.7 degrees at ss_cold at the top code, and ngspice falls back to a transient
+       operating point there (``stability`` bench).
+     - serious
+     - The loops are decoupled, or each is made strong enough alone, with a true DC
+       operating point at every corner. Not done yet. The case holds.
+     - ``loop_stability`` row (``stability`` bench, every CM and replica loop at both code
+       ends), listed in ``signoff/pending``. The bench does not yet report whether its
+       operating point came from DC or from the transient fallback.
+   * - C6
+     - pd decisions jitter by 107 to 155 ps from bp and limiter noise, 0.5 to 0.72% of w0
+       for one search after the four-sample vote (``decision_noise`` bench, an estimate
+       from .noise). The plan budgeted no decision noise.
+     - serious
+     - The late decisions of each search average pd over more tone periods, and the
+       limiter front end is made quieter or band-limited (case D4). Not done yet. The case
+       holds, as in S1.
+     - ``decision_noise`` row (``decision_noise`` bench), listed in ``signoff/pending``.
+   * - C7
+     - The stability and gm_tuned benches use tune currents typed in from the DAC bench's
+       results, so a change of the DAC leaves them stale.
+     - minor
+     - Each bench takes its bias from the DAC and bias cells at the code in question. Not
+       done yet. The ``stability``, ``biquad`` and ``gm_tuned`` benches still take their
+       tune currents as numbers typed into the bench.
+     - The benches themselves. No row or test compares their tune currents with the
+       ``dac`` bench, and the case is not in ``signoff/pending``.
+   * - C8
+     - One calibrate run takes about 20 CPU-minutes and the clean-clone CI about 80 minutes
+       on 8 cores. On a 2-core machine the same CI would overrun its 120-minute limit.
+     - serious
+     - A calibrate run of at most 6 CPU-minutes, every bench's CPU counted, and
+       ``.ci/run`` at most 180 CPU-minutes (case D5). The ``calibrate`` bench now runs the
+       calibration as one transient that stops when cal_done rises, and then the 200 mVpp
+       interferer and the idle part as a second transient of the analog part at the kept
+       code. Both transients use KLU. The 40 MHz clock pin is driven by a sine, because it
+       feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half
+       the run.
+     - The CPU figures in the README, from the CI run named there. The figures now in the
+       README come from the run before this change to the bench.
+   * - C9
+     - The passband is -2.26 dB at 5 MHz and -2.06 dB at 60 MHz at ss_cold. The summer
+       gain is gmf times a poly load, and gmf at a fixed bias does not follow 1/R.
+     - serious
+     - gmf is made to follow 1/R of the load's own poly, or the load is made a
+       transconductor of the summer's kind. Not done yet. The case holds.
+     - ``passband_5mhz`` and ``passband_60mhz`` rows (``response`` bench) at every
+       corner, listed in ``signoff/pending``.
+   * - C10
+     - The output noise is 421 uV at tt and 453 uV at ff_hot. The summer and its loads make
+       most of it, white over the whole 60 MHz band.
+     - serious
+     - A quieter summer first, because node scaling for C1 would raise the loop's share
+       (case D1). Not done yet. The case holds.
+     - ``output_noise`` row (``response`` bench), listed in ``signoff/pending``.
+   * - C11
+     - The calibration lands below the code at which bp's phase crosses zero, by a bias
+       common to both searches, so the swap does not remove it. At tt the error grew with
+       the tone (0.16% at 16 MHz, 0.39% at 20 MHz, 0.58% at 24 MHz), while the
+       ``response`` bench's bisected code at 20 MHz gave 0.02%. A longer settling wait and
+       a bias shift from the limiters were ruled out, and the kept step moved with the
+       time step alone (185 at a tmax of 1 ns, 186 at 2 ns and 191 at 5 ns).
+     - serious
+     - The cause was found in the disabled gm_tuned units (the q groups switched off).
+       Their NMOS-side inner nodes np and nn floated on pA of leakage behind a cascode
+       left at the edge of conduction, so .ac and the transient disagreed on bp's phase at
+       20 MHz by about 10 mrad, about 0.5% of w0, which the calibration read as a bias. An
+       off unit now cuts its NMOS cascodes at their gate line and holds np and nn at vss.
+       A run of the biquad alone then gave .ac and transient phases within 0.2 mrad, and
+       at tt and 20 MHz the ``calibrate`` bench's ``notch_error_pct`` fell from 0.385% to
+       0.075%.
+     - ``notch_frequency`` rows (``calibrate`` bench) at 16, 20 and 24 MHz at every
+       corner, still listed in ``signoff/pending`` with the figures of the last CI run.
+       The check that the bench keeps the same code at two time-step settings is not a
+       bench of its own yet.
+
+Review of the revision
+----------------------
+
+The plan as revised after the first cut was read once more, looking for budgets that do
+not close. Five cases were shown, each by arithmetic on the first cut's own figures, and
+the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Node scaling by 1.95 (for 0.25% interferer compression with -50 dBc cells) raises
+       the loop's noise at the output from 150 to about 274 uV. That leaves 233 uV for the
+       summer and followers against 393 uV measured. At the first cut's noise per
+       microamp the summer would need about 3.2 mA more, and no split between scaling and
+       cell linearity stays under 5 mW.
+     - serious
+     - Scaling, cell current per gm and summer current are set together in one budget
+       table that closes on paper first. The first cut's summer noise came mostly from its
+       NMOS current-source loads, so a resistor-loaded summer is the starting point. Where
+       rows still conflict, the notch rows come first, then passband and stability, then
+       noise and power. Not done yet. The case holds.
+     - The core budget table, which does not exist yet. The ``output_noise``, ``power``
+       and ``function`` rows, all listed in ``signoff/pending``.
+   * - D2
+     - A reference that moves w0 only with RC leaves the whole 1/(RC) spread (0.80 to
+       1.29) to the code. That is 2.6:1 of gm and 15:1 of tail current at the measured
+       0.35 power, which the tail cannot carry with headroom. A square-law cell that spans
+       it leaves 0.1 V of overdrive at code 0 and compresses by 2.5% at a 50 mV swing.
+     - serious
+     - The plan no longer claims that the span shrinks. Of the three answers in C3, the
+       coarse band of tuned units is taken (cases E1 to E5), with the top code keeping
+       50 mV of headroom. The bands are not built yet. The case holds.
+     - ``tuning_low``, ``tuning_high`` and ``tuning_step`` rows (``tuning`` bench) at
+       every corner, and the ``gm_tuned_headroom`` row. All but ``tuning_step`` are listed
+       in ``signoff/pending``.
+   * - D3
+     - A fixed lead grows 2.6 times over the code range while the cascode lag stays near
+       28 mrad. Cancelling at mid code leaves about -1.1% of alpha at code 0 and +1.8% at
+       code 255, and a fixed lead holds both ends only if the cascode poles sit near 5 GHz.
+     - serious
+     - The lead tracks 1/gm, through a triode device biased from the tune current in
+       series with each integrating capacitor, with its tracking error held at both code
+       ends. Not done yet. The case holds.
+     - ``biquad_alpha_code0`` and ``biquad_alpha_code255`` rows (``biquad`` block bench),
+       listed in ``signoff/pending``.
+   * - D4
+     - Inside 300 cycles, averaging the last three decisions of each search over about 10
+       tone periods gains only a factor of 2. About 0.25% rms is left after the mean of A
+       and B at ff_hot, while the error budget already sums to 0.48% at the bottom codes.
+     - serious
+     - Decision noise is an rms term of its own, at most 0.15% after the mean. It is met
+       mainly at the source, with a band-limited, quieter limiter front end and a bp tap
+       sized for the scaled tone, and the late-decision averaging on top. Not done yet.
+       The case holds.
+     - ``decision_noise`` row (``decision_noise`` bench), listed in ``signoff/pending``.
+   * - D5
+     - At the measured 38 CPU-seconds per microsecond, a 12.9 us calibration costs
+       8.2 CPU-minutes, so 17 runs take 139 CPU-minutes before any other bench, the
+       extracted core or the flow.
+     - serious
+     - One run at most 6 CPU-minutes, with the hold-off cheap because the limiters are off
+       and the tone is deselected, every bench's CPU counted in the README, and
+       ``.ci/run`` at most 180 CPU-minutes. The ``calibrate`` bench now runs as two
+       transients, as given under C8.
+     - The CPU figures in the README, from the CI run named there. The figures now in the
+       README come from the run before this change to the bench.
+
+Review of the band scheme
+-------------------------
+
+The bands of switched units that answer D2 change the architecture, so they were read
+once more, with the cases worked through a small numerical model of the tuning law and
+the search. The plan was changed after each finding. The bands are not built yet, so no
+case below can be shown on the circuit, and ``signoff/pending`` has no entry for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The mean of A and B goes wrong when the two searches end in different bands. At tt
+       with the tone at 19.41 MHz and a 1% offset between the searches, A = 125 (band 1)
+       and B = 131 (band 2) keep code 128 and the half step, 0.68% low, because band 2's
+       code 128 has the frequency of band 1's code 126. At the 3-sigma offset the error
+       reaches 1.4%. The tone range is wider than a band, so every corner has a boundary
+       inside 16 to 24 MHz.
+     - serious
+     - The band is chosen once, in both limiter orientations, taking the lower band where
+       they disagree. Both searches then run on code[5:0] inside it, in about 276 cycles.
+       Not built yet.
+     - Band-choice cases at each boundary in the FSM's Icarus self-check
+       (``tests/rtl/hopin_fsm_tb.sv``) and later in ``fsm_bench``, once the band scheme
+       exists. The ``notch_frequency`` rows. Model cases at each boundary, once the model
+       listed in ``signoff/pending`` exists. None of these covers the case yet.
+   * - E2
+     - Integer unit counts (3, 4, 5 and 7 at the first cut's scale) give band steps of
+       1.33, 1.25 and 1.40, so a DAC span of 1.31 leaves a 7.1% gap at one boundary.
+       Fractional counts for Q = 4 and for node scaling do not exist in the unit cell.
+       Gate loading moves a band ratio by 0.9 to 1.6% between Q settings, and group
+       mismatch reaches 0.55% of ratio at 3 sigma.
+     - serious
+     - One table of integer counts for every band, q setting and scaling ratio is drawn
+       before the DAC is sized. The overlaps are sized from the count spread, the q
+       loading and 3-sigma mismatch, on top of twice the 3-sigma offset, for a band ratio
+       near 1.26 and a DAC span near 1.43. Not built yet.
+     - The ``tuning`` bench at every band boundary and q setting, and the ``dac`` bench.
+       The ``tuning`` bench now runs one q setting with no bands, so neither covers the
+       case yet.
+   * - E3
+     - The 4% end margin is smaller than one search's 3-sigma offset (6.7% with the first
+       cut's limiters). At ss_cold and 24 MHz one search clips at code 255 and the kept
+       value lands 1.2% low.
+     - serious
+     - Each end keeps one search's 3-sigma offset plus a step (about 7.5%), or the
+       limiters see a larger tone. Not built yet. The ``tuning_low`` and ``tuning_high``
+       rows still hold the 4% margin.
+     - The ``range_end_mismatch`` runs, listed in ``signoff/pending`` as not run, and the
+       ``notch_frequency`` rows.
+   * - E4
+     - Band groups with q groups on top of them double the instance count (about 1,200 MOS
+       against 590), and the cost of ngspice follows the instances, so a calibrate run
+       would take 5.4 to 8.4 CPU-minutes in the active search alone.
+     - serious
+     - Units are grouped by count, never one instance a unit, and the CPU figures are set
+       from a run on the band netlist. Not built yet.
+     - The CPU figures in the README, once a CI run on the band netlist exists.
+   * - E5
+     - Alpha checked only at codes 0 and 255 misses the band ends. Excess phase scales with
+       w0, so code 192 (band 3, DAC code 0) carries about 2.2 times the residual of code 0.
+     - minor
+     - ``biquad`` rows at the ends of every band. Not built yet.
+     - The ``biquad`` block bench, which now measures alpha at codes 0, 128 and 255 and
+       holds it at codes 0 and 255 only.
