@@ -205,3 +205,42 @@ Passband low at ss_cold
    The chip gain is -2.26 dB at 5 MHz and -2.06 dB at 60 MHz at ss_cold, against -2.0 dB,
    while tt and ff_hot sit near -0.8 and -0.4 dB. The summer's gain is gmf times a poly
    load, and at the slow corner gmf falls further than the load rises. Not fixed; listed.
+
+Calibration landing below the phase crossing
+   At tt the search kept code 92 with the half step at 20 MHz, 0.385% below the notch
+   that .ac puts at the same code, and the bias grew with the tone. A transient of the
+   analog part alone, held at the .ac crossing code with the limiters off, showed bp
+   leading vi by 77 to 90 ps at every tone amplitude from 8 to 33 mV, so the cause was
+   linear. The biquad alone reproduced it (10 mrad between .ac and transient at 20 MHz),
+   and removing the two disabled q groups removed it. In an off unit the nmos cascodes
+   were left at the edge of conduction with np and nn floating on pA of leakage, and
+   the two analyses disagree on that load. Off units now cut their nmos cascodes at the
+   gate line and hold np and nn at vss, after which .ac and the transient agree within
+   0.2 mrad. Parking the pmos side as well was tried and dropped, because the pmos
+   cascode's body is its source node dp, and dp at vss forward-biases the output
+   junction (net alpha rose to 4 to 9%). The calibrate bench at tt and 20 MHz then kept
+   code 91 with a notch error of 0.075%.
+
+Interferer moving the notch
+   With the calibration bias gone, the live 200 mVpp interferer at tt and 20 MHz was
+   rejected by only 32.7 to 33.7 dB against 38.3 dB from .ac at the same code, and by
+   37.4 dB at half the amplitude, so the loss is gm compression. Only gm3 and gm4 set
+   w0, while gm1 against gm2 and gmf against gms see equal swings at w0 and keep their
+   ratios. Three variants of gm3 and gm4 were run at the .ac-best code for 20 MHz
+   (schematic, tt, analog part at a fixed code): five units at 1.75 times the
+   degeneration, 42.4 dB .ac and 35.8 dB live; six units at 2.25 times, 37.3 and
+   34.5 dB, because the code for 20 MHz fell and the units ran at less overdrive; five
+   units at twice the degeneration, 44.4 and 38.6 dB. The last was kept. The whole
+   calibration at tt then gave 43.7 dB .ac and 39.7 dB live, with the range about 6%
+   lower at every code and 0.42 mW more supply at 20 MHz.
+
+Clock breakpoints in the calibration run
+   A pulse clock puts four breakpoints in every 25 ns period, and each one restarts the
+   step from a few ps, so the clock alone cost about 28 of the 57 time points in each
+   period of the hold-off. With rounded edges (10 to 90% in 3 ns) the calibration
+   transient still took 349 s at tt, and 60% more per microsecond of search than with a
+   sine. The clock pin feeds only the FSM's receiver in d_cosim, so the bench drives it
+   with a full-swing 40 MHz sine from 50 ohm. The calibration transient now stops when
+   cal_done rises, the interferer and idle part run as a second transient of the analog
+   part at the kept code, and both use KLU. One calibrate run at tt fell from 588 to
+   about 300 CPU-seconds.
