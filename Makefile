@@ -11,8 +11,12 @@ all: calibrate
 calibrate: rtl
 	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at ftone=$(FTONE) --samples 0
 
+# only the command benches take the tone frequency
+TONE_BENCHES := calibrate response
+
 bench: rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at ftone=$(FTONE) --samples 0
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 \
+		$(if $(filter $(BENCH),$(TONE_BENCHES)),--at ftone=$(FTONE))
 
 rtl: build/rtl/hopin_fsm.vvp
 

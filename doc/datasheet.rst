@@ -90,7 +90,9 @@ Blocks
        and a half unit in each
    * - gm_tuned
      - lvt PMOS pair, poly degeneration between split tails, PMOS and NMOS cascodes, a
-       quarter of the load under common-mode control
+       quarter of the load under common-mode control. A unit that is switched off has
+       its tail, load, common-mode and NMOS cascode gate lines cut, and its NMOS-side
+       inner nodes held at vss
    * - gm_sum
      - the summer cell at fixed bias with stronger degeneration
    * - cmfb
@@ -100,7 +102,9 @@ Blocks
    * - biquad
      - gm1 to gm4, gmf and gms, a poly load on the sum node, three CMFB loops, 2 pF a side
        at bp and lp (0.1 pF floating in two plate-swapped halves with lead resistors,
-       1.6 pF grounded, for the common-mode loops)
+       1.6 pF grounded, for the common-mode loops). gm3 and gm4, which alone set w0, are
+       five units each at twice the degeneration of the others, so that a large
+       interferer moves the notch less
    * - mux
      - AC coupling of the signal and the tone (with its 16 dB divider), NMOS pass gates
    * - tap, swap, limiter, pd

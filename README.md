@@ -76,9 +76,16 @@ Run the tests, as CI does (measurement code in Python, and the FSM's self-check 
 
     make test
 
-`make bench BENCH=name CORNER=ss_cold FTONE=24e6` runs any bench at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) installs the Python packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots.
+`make bench BENCH=name CORNER=ss_cold` runs any bench at one corner (`FTONE=24e6` sets the tone for `calibrate` and `response`), and `make signoff` runs the whole sign-off. CI (`.ci/run`) installs the Python packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots.
 
-One whole-circuit calibration takes about 20 minutes of one core at tt, against the 8 minutes budgeted. The phase decisions need the flip-flop's edges resolved to about 10 ps, which the default time-step control does not give, and the 40 MHz clock crosses into the FSM's event simulation 80 times a microsecond. The CI run named above took about 80 minutes on 8 cores, most of it in the 17 whole-circuit calibrations (three corners at three tones and eight mismatch samples).
+## CPU
+
+One whole-circuit calibration at tt and 20 MHz (`make calibrate`, alone on the machine) takes about 4.3 CPU-minutes (260 s). Its calibration transient resolves the flip-flop's edges with `trtol = 1` and a 1 ns step limit, and it stops when `cal_done` rises. The 200 mVpp interferer and the idle current come from a second, ordinary transient of the analog part at the kept code, and both transients use KLU. The 40 MHz clock pin is driven by a full-swing sine, because the pin feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
+
+The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with eight runs side by side on 8 cores, so a run takes longer there than alone.
+
+<!-- cpu: written by scripts/cpu.py -->
+<!-- end of cpu -->
 
 ## Layout of the project
 
