@@ -188,14 +188,16 @@ stands.
      - serious
      - The interferer may move w0 by at most 0.25% and alpha by at most 0.5%, through node
        scaling of bp and lp with gm1 and gmf of like compression, more linear cells, or
-       both, paid for in the noise budget. A first attempt is in progress. gm3 and gm4
-       alone set w0, so only their compression moves the notch under the interferer, and
-       they now have twice the degeneration and five units instead of four.
+       both, paid for in the noise budget. gm3 and gm4 alone set w0, so only their
+       compression moves the notch under the interferer, and they now have twice the
+       degeneration and five units instead of four. At tt and 20 MHz the live rejection
+       rose to 39.7 dB against 43.7 dB from .ac. At ff_hot it is 34.5 dB against 36.1 dB,
+       and at 16 MHz at tt 34.3 dB against 41.2 dB, so the case still holds at the low
+       codes. The cost is 0.42 mW at 20 MHz and the top of the range (see C3).
      - ``calibrate`` bench, ``rejection_db`` in transient with the live interferer against
-       ``depth_db`` from .ac at the same code (rows ``function_typical`` and
-       ``function``). Both rows are listed in ``signoff/pending`` with the figures of the
-       last CI run. The core budget table that would share the noise between scaling and
-       linearity does not exist yet.
+       ``depth_db`` from .ac at the same code (rows ``function_typical``, met, and
+       ``function``, listed in ``signoff/pending``). The core budget table that would
+       share the noise between scaling and linearity does not exist yet.
    * - C2
      - Net alpha is 1.4% at code 0 and 2.6% at code 255 at tt, and 10.6% at code 255 at
        ff_hot. The lead resistors sit on the 0.2 pF floating share only, and a fixed
@@ -215,7 +217,9 @@ stands.
      - The current span is cut by a steeper cell law, by a reference that follows part of
        the process spread, or by a coarse band of tuned units chosen by the code's top bits
        (cases D2 and E1 to E5). The top code keeps 50 mV of headroom at every corner. Not
-       done yet. The case holds.
+       done yet. The case holds, and the doubled degeneration of gm3 and gm4 (C1) made it
+       worse at the top: the range is 14.8 to 24.2 MHz at tt, 11.1 to 22.1 MHz at
+       ss_cold and 16.5 to 26.0 MHz at ff_hot, and 7.3 mW are drawn at tt at 24 MHz.
      - ``tuning`` bench rows (``tuning_low``, ``tuning_high``, ``tuning_step``) at every
        corner, the ``gm_tuned_headroom``, ``power`` and ``notch_frequency`` rows, and the
        crossing runs outside CI. All but ``tuning_step`` are listed in
@@ -226,10 +230,13 @@ stands.
        ff_hot.
      - serious
      - Units sized for 2% matching and for speed together, which sets their current, and a
-       DAC bench that runs in minutes at every corner. Not done yet. The case holds.
-     - ``dac`` block bench, ``dac_monotonic`` at every corner, listed in
-       ``signoff/pending`` as not measured at ss_cold and ff_hot. The bench has no
-       mismatch run yet.
+       DAC bench that runs in minutes at every corner. The bench is done: the transfer
+       sweep and the step test into the biquad are now two decks, and the transfer takes
+       about 3 CPU-minutes at ss_cold. The units are not resized yet, so the mismatch case
+       still holds.
+     - ``dac`` bench, ``dac_monotonic`` (met at every corner, nominal), and ``dac_step``
+       bench, ``dac_settle`` (a step settles to 0.1% in 83 to 88 ns, against the 150 ns
+       wait). Neither has a mismatch run yet.
    * - C5
      - The bp and lp CM loops are coupled through the gm3 and gm4 tails. The phase margin
        is 38.7 degrees at ss_cold at the top code, and ngspice falls back to a transient
@@ -269,8 +276,9 @@ stands.
        code. Both transients use KLU. The 40 MHz clock pin is driven by a sine, because it
        feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half
        the run.
-     - The CPU figures in the README, from the CI run named there. The figures now in the
-       README come from the run before this change to the bench.
+     - The CPU figures in the README, from the CI run named there: about 4.3 CPU-minutes
+       for one calibrate run at tt alone, and about 155 CPU-minutes for the whole
+       sign-off.
    * - C9
      - The passband is -2.26 dB at 5 MHz and -2.06 dB at 60 MHz at ss_cold. The summer
        gain is gmf times a poly load, and gmf at a fixed bias does not follow 1/R.
@@ -303,9 +311,11 @@ stands.
        at tt and 20 MHz the ``calibrate`` bench's ``notch_error_pct`` fell from 0.385% to
        0.075%.
      - ``notch_frequency`` rows (``calibrate`` bench) at 16, 20 and 24 MHz at every
-       corner, still listed in ``signoff/pending`` with the figures of the last CI run.
-       The check that the bench keeps the same code at two time-step settings is not a
-       bench of its own yet.
+       corner. Seven of the nine runs err by 0.08 to 0.20%, and the two that clip at a
+       range end are listed (see C3). Two time-step settings were run once at tt and
+       20 MHz: a 1 ns limit kept step 242 with ``trtol`` of 1 and of 2, and a 0.5 ns limit
+       kept step 241, the difference being the trapezoidal rule's warping. That check is
+       not a bench of its own.
 
 Review of the revision
 ----------------------

@@ -244,3 +244,26 @@ Clock breakpoints in the calibration run
    cal_done rises, the interferer and idle part run as a second transient of the analog
    part at the kept code, and both use KLU. One calibrate run at tt fell from 588 to
    about 300 CPU-seconds.
+
+Time step of the calibration
+   The kept value must not depend on the time-step control. At tt and 20 MHz the
+   calibrate bench kept step 242 (code 121, no half step) with a 1 ns step limit and
+   ``trtol`` of 1 or 2, and step 241 with a 0.5 ns limit (notch error 0.101% and
+   0.011%, schematic runs of the calibrate bench). The one-step difference is the
+   trapezoidal rule's frequency warping of the biquad, about 0.13% of w0 at 1 ns. The
+   bench keeps the 1 ns limit, which costs a third less CPU.
+
+Tuning range after the degeneration change
+   Twice the degeneration in gm3 and gm4 brings their gm closer to 1/R of the
+   degeneration resistor, so the law flattens at the top codes. The top of the range at
+   tt fell from 26.5 to 24.2 MHz and the 4% margin above 24 MHz is lost there, while the
+   24 MHz calibration at tt still lands within 0.2% at code 249. The range is left to
+   the band scheme, and tuning_high stays listed.
+
+DAC bench overrunning its time at ss_cold and ff_hot
+   The DAC transfer sweep shared its deck with the step test into a biquad, whose supply
+   was held at zero through the sweeps. The unpowered biquad failed every DC point, and
+   each code fell through gmin and source stepping to a transient operating point, so
+   the bench overran 30 minutes at ss_cold and ff_hot. The transfer and the step test are
+   now two decks (``dac`` and ``dac_step``), and the transfer takes about 3 CPU-minutes
+   at ss_cold. The step test gained the row ``dac_settle``, the plan's 6-cycle wait.
