@@ -267,3 +267,13 @@ DAC bench overrunning its time at ss_cold and ff_hot
    the bench overran 30 minutes at ss_cold and ff_hot. The transfer and the step test are
    now two decks (``dac`` and ``dac_step``), and the transfer takes about 3 CPU-minutes
    at ss_cold. The step test gained the row ``dac_settle``, the plan's 6-cycle wait.
+
+ngspice stalled at the start of a calibration
+   In one clean-clone sign-off run, four of the seventeen calibrate runs, all started
+   together, sat for 30 minutes with 2 s of CPU until the bench's time-out. Both threads
+   of ngspice were waiting on futexes, the Icarus thread of d_cosim and the simulator's
+   own, before the first time point, while the same decks ran to the end in the run
+   before. It is a start-up deadlock of the co-simulation, not of the circuit. The bench
+   plumbing now watches the CPU time of each ngspice process, kills one that uses no CPU
+   for 60 s and starts it again, at most twice, and reports each restart on stderr. A
+   third stall fails the run.

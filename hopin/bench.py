@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -63,26 +64,75 @@ class Corner:
     def path(self, name):
         return os.path.join(self.folder, name)
 
-    def run(self, name, deck, timeout=1800):
-        """Run one deck in batch mode; any ngspice error or missing output fails."""
+    def run(self, name, deck, timeout=1800, restarts=2):
+        """Run one deck in batch mode; any ngspice error or missing output fails.
+
+        ngspice's d_cosim bridge to Icarus can deadlock while the two threads
+        start, leaving a process that uses no CPU at all. Such a run is killed
+        after STALL seconds without CPU and started again, at most `restarts`
+        times, and each restart is reported on stderr.
+        """
         deck_path = self.path(name + ".sp")
         log_path = self.path(name + ".log")
         with open(deck_path, "w") as handle:
             handle.write(deck)
-        with open(log_path, "w") as log:
-            try:
-                result = subprocess.run(["ngspice", "-b", deck_path], cwd=self.folder,
-                                        stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"{name}: ngspice did not finish in {timeout} s")
+        for attempt in range(restarts + 1):
+            with open(log_path, "w") as log:
+                returncode = watch(["ngspice", "-b", deck_path], self.folder, log, timeout)
+            if returncode is not None:
+                break
+            if attempt == restarts:
+                raise BenchError(f"{name}: ngspice stalled in every one of {restarts + 1} starts")
+            print(f"{name}: ngspice used no CPU for {STALL} s (d_cosim start-up deadlock), "
+                  f"restart {attempt + 1} of {restarts}", file=sys.stderr, flush=True)
         with open(log_path) as handle:
             text = handle.read()
         bad = [line for line in text.splitlines()
                if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
                or "timestep too small" in line.lower() or "no such vector" in line.lower()]
-        if result.returncode != 0 or bad:
-            raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): " + "; ".join(bad[:3]))
+        if returncode != 0 or bad:
+            raise BenchError(f"{name}: ngspice failed (exit {returncode}): " + "; ".join(bad[:3]))
         return text
+
+
+STALL = 60
+POLL = 2
+
+
+def cpu_seconds(pid):
+    """User and system CPU of a live process, from /proc."""
+    with open(f"/proc/{pid}/stat") as handle:
+        fields = handle.read().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def watch(command, folder, log, timeout, stall=None, poll=None):
+    """Exit code of command, or None when it used no CPU for `stall` seconds."""
+    stall = STALL if stall is None else stall
+    poll = POLL if poll is None else poll
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    start = last_progress = time.monotonic()
+    last_cpu = 0.0
+    while True:
+        try:
+            return process.wait(timeout=poll)
+        except subprocess.TimeoutExpired:
+            pass
+        now = time.monotonic()
+        try:
+            cpu = cpu_seconds(process.pid)
+        except (OSError, IndexError, ValueError):
+            continue
+        if cpu > last_cpu:
+            last_cpu, last_progress = cpu, now
+        if now - start > timeout:
+            process.kill()
+            process.wait()
+            raise BenchError(f"{command[0]} did not finish in {timeout} s")
+        if now - last_progress > stall:
+            process.kill()
+            process.wait()
+            return None
 
 
 def emit(name, value):
