@@ -36,7 +36,9 @@ def calibration_deck(corner, ftone, image):
     stop = cal_at + (CYCLE_LIMIT + 4) * PERIOD
     return f"""hopin calibration
 {corner.includes()}
-.model hopin_fsm_model d_cosim simulation="ivlng" sim_args=["{image}"]
+* ngspice folds the case of model strings, so the image is named relative to
+* the run folder: an absolute path with a capital letter is never found.
+.model hopin_fsm_model d_cosim simulation="ivlng" sim_args=["{os.path.basename(image)}"]
 
 vdd vdd 0 pwl(0 0 100n {vdd})
 vss vss 0 0

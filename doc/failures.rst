@@ -268,12 +268,15 @@ DAC bench overrunning its time at ss_cold and ff_hot
    now two decks (``dac`` and ``dac_step``), and the transfer takes about 3 CPU-minutes
    at ss_cold. The step test gained the row ``dac_settle``, the plan's 6-cycle wait.
 
-ngspice stalled at the start of a calibration
-   In one clean-clone sign-off run, four of the seventeen calibrate runs, all started
-   together, sat for 30 minutes with 2 s of CPU until the bench's time-out. Both threads
-   of ngspice were waiting on futexes, the Icarus thread of d_cosim and the simulator's
-   own, before the first time point, while the same decks ran to the end in the run
-   before. It is a start-up deadlock of the co-simulation, not of the circuit. The bench
-   plumbing now watches the CPU time of each ngspice process, kills one that uses no CPU
-   for 60 s and starts it again, at most twice, and reports each restart on stderr. A
-   third stall fails the run.
+FSM image not found in a clean clone
+   Two clean-clone sign-off runs failed every calibrate run: most ended with cal_done
+   never rising and the code never moving, and some sat with 2 s of CPU until the
+   bench's 30-minute time-out, both ngspice threads waiting on futexes. ngspice folds
+   the case of model strings, so the absolute path of the FSM image in ``sim_args``
+   lost the capitals of the clone's folder name, Icarus could not open it, and d_cosim
+   ran with no ports. It said so only in a plain line and a warning, which the bench
+   did not read. The image is now named relative to the run folder, the bench plumbing
+   fails a run whose log says that a file could not be opened or that the
+   co-simulator's ports do not match, and it kills an ngspice run that uses no CPU for
+   60 s and starts it again, at most twice, reporting each restart. No stall has been
+   seen with a readable image.

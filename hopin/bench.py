@@ -89,7 +89,8 @@ class Corner:
             text = handle.read()
         bad = [line for line in text.splitlines()
                if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-               or "timestep too small" in line.lower() or "no such vector" in line.lower()]
+               or "timestep too small" in line.lower() or "no such vector" in line.lower()
+               or "unable to open" in line.lower() or "mismatched xspice/co-simulator" in line.lower()]
         if returncode != 0 or bad:
             raise BenchError(f"{name}: ngspice failed (exit {returncode}): " + "; ".join(bad[:3]))
         return text

@@ -78,3 +78,10 @@ def test_run_returns_the_log(corner):
     tools, run = corner
     fake_ngspice(tools, "echo 'gain = 2'")
     assert "gain = 2" in run.run("deck", "* deck\n")
+
+
+def test_run_fails_when_the_cosimulation_has_no_image(corner):
+    tools, run = corner
+    fake_ngspice(tools, "echo '/tmp/x/hopin_fsm.vvp: Unable to open input file.'")
+    with pytest.raises(bench.BenchError, match="Unable to open"):
+        run.run("deck", "* deck\n")

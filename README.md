@@ -82,6 +82,8 @@ Run the tests, as CI does (measurement code in Python, and the FSM's self-check 
 
 One whole-circuit calibration at tt and 20 MHz (`make calibrate`, alone on the machine) takes about 4.3 CPU-minutes (260 s). Its calibration transient resolves the flip-flop's edges with `trtol = 1` and a 1 ns step limit, and it stops when `cal_done` rises. The 200 mVpp interferer and the idle current come from a second, ordinary transient of the analog part at the kept code, and both transients use KLU. The 40 MHz clock pin is driven by a full-swing sine, because the pin feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
 
+The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 60 s, as a d_cosim run whose Icarus image could not be opened did, and starts it again, at most twice, reporting each restart in the run's `command.log`. A restarted run's time in the table includes the 60 s.
+
 The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with eight runs side by side on 8 cores, so a run takes longer there than alone.
 
 <!-- cpu: written by scripts/cpu.py -->
