@@ -125,8 +125,10 @@ because the core is not drawn yet.
 Plots
 -----
 
-``doc/notch_tt.png`` and ``doc/calibration_tt.png`` are written by ``make plots``
-(``scripts/plots.py`` on one response and one calibrate run at tt, 20 MHz, schematic).
+``doc/notch_tt.png`` and ``doc/calibration_tt.png`` are written by ``scripts/plots.py``
+from one response and one calibrate run at tt and 20 MHz (schematic). The plots in this
+version come from those two runs of the clean-clone CI run named in the README, and
+``make plots`` redraws them from runs of its own.
 
 .. image:: notch_tt.png
 

@@ -19,26 +19,26 @@ pd --> FSM (clk, enable, cal_start) --> code[7:0], half step --> two-stage DAC -
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 20 December 2026 on commit 4b00cee (.ci/run, signoff run signoff/hopin.toml; the later commits change the pending list, docs and two benches' tune currents, see signoff/pending). Every figure comes from the schematic (no layout yet).
+From the clean-clone CI run of 21 December 2026 on commit b5c092c (.ci/run, signoff run signoff/hopin.toml, SIGNOFF OPEN; the later commits change only the README, docs and plots). Every figure comes from the schematic (no layout yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 32.126 | dB | ff_hot ftone=20000000.0 | 32.126 | 41.479 | missed on the schematic | schematic |
-| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 26.206 | dB | tt ftone=20000000.0 sample 5 | 26.206 | 45.467 | missed on the schematic | schematic |
-| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 3.6106 | % | ss_cold ftone=24000000.0 | 0.090117 | 3.6106 | missed on the schematic | schematic |
-| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -2.2619 | dB | ss_cold ftone=20000000.0 | -2.2619 | -0.77305 | missed on the schematic | schematic |
-| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -2.0555 | dB | ss_cold ftone=20000000.0 | -2.0555 | -0.38975 | missed on the schematic | schematic |
-| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -44.657 | dBc | ss_cold ftone=20000000.0 | -50.368 | -44.657 | met on the schematic | schematic |
-| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 453.09 | uV | ff_hot ftone=20000000.0 | 307.29 | 453.09 | missed on the schematic | schematic |
-| cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 259 | cycles | tt ftone=16000000.0 | 258 | 259 | met on the schematic | schematic |
-| supply power, notch at 24 MHz, calibration idle | at most 5 | 6.173 | mW | tt ftone=24000000.0 | 6.173 | 6.173 | missed on the schematic | schematic |
-| notch depth at 20 MHz, stretch goal | at least 45 | 32.126 | dB | ff_hot ftone=20000000.0 | 32.126 | 41.479 | missed on the schematic (stretch) | schematic |
+| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 36.109 | dB | ff_hot ftone=20000000.0 | 36.109 | 43.697 | met on the schematic | schematic |
+| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 29.362 | dB | tt ftone=20000000.0 sample 5 | 29.362 | 48.367 | missed on the schematic | schematic |
+| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 7.1775 | % | ss_cold ftone=24000000.0 | 0.075793 | 7.1775 | missed on the schematic | schematic |
+| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -2.3055 | dB | ss_cold ftone=20000000.0 | -2.3055 | -0.79057 | missed on the schematic | schematic |
+| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -2.1125 | dB | ss_cold ftone=20000000.0 | -2.1125 | -0.43377 | missed on the schematic | schematic |
+| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -45.905 | dBc | ss_cold ftone=20000000.0 | -52.493 | -45.905 | met on the schematic | schematic |
+| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 468.66 | uV | ff_hot ftone=20000000.0 | 322.13 | 468.66 | missed on the schematic | schematic |
+| cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 259 | cycles | tt ftone=16000000.0 | 259 | 259 | met on the schematic | schematic |
+| supply power, notch at 24 MHz, calibration idle | at most 5 | 7.302 | mW | tt ftone=24000000.0 | 7.302 | 7.302 | missed on the schematic | schematic |
+| notch depth at 20 MHz, stretch goal | at least 45 | 36.109 | dB | ff_hot ftone=20000000.0 | 36.109 | 43.697 | missed on the schematic (stretch) | schematic |
 | IM3 for tones at 5 and 5.5 MHz, model estimate | no limit |  | dBc |  |  |  | not measured (stretch) | schematic |
 | model against transistors, calibrated notch frequency | at most 0.5 |  | % |  |  |  | not measured | schematic |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 34.302 | dB | tt ftone=20000000.0 | 34.302 | 34.302 | missed on the schematic | schematic |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 31.725 | dB | ff_hot ftone=20000000.0 | 31.725 | 35.969 | missed on the schematic | schematic |
-| least phase margin of every feedback amplifier loop | at least 45 |  | deg |  |  |  | not measured | schematic |
-| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.5948 | us | ss_cold | 2.363 | 3.5948 | met on the schematic | schematic |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 39.713 | dB | tt ftone=20000000.0 | 39.713 | 39.713 | met on the schematic | schematic |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 34.49 | dB | ff_hot ftone=20000000.0 | 34.49 | 39.882 | missed on the schematic | schematic |
+| least phase margin of every feedback amplifier loop | at least 45 | 42.831 | deg | ss_cold | 42.831 | 81.735 | missed on the schematic | schematic |
+| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.5944 | us | ss_cold | 2.3716 | 3.5944 | met on the schematic | schematic |
 | self-checking bench of the calibration logic around the model | at most 0 |  |  |  |  |  | not measured | schematic |
 | outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured | schematic |
 | routing and DRC violations of the calibration logic | at most 0 |  |  |  |  |  | not measured | schematic |
@@ -46,21 +46,22 @@ From the clean-clone CI run of 20 December 2026 on commit 4b00cee (.ci/run, sign
 | hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
 | setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
 | hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
-| least V_DS - V_DSAT of a tuned cell's stacked devices, 100 mV of signal | at least 50 | -5.8536 | mV | ff_hot | -5.8536 | 52.501 | missed on the schematic | schematic |
-| HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -48.209 | dBc | ss_cold | -52.361 | -48.209 | missed on the schematic | schematic |
+| least V_DS - V_DSAT of a tuned cell's stacked devices, 100 mV of signal | at least 50 | -5.8536 | mV | ff_hot | -5.8536 | 52.345 | missed on the schematic | schematic |
+| HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -48.208 | dBc | ss_cold | -52.36 | -48.208 | missed on the schematic | schematic |
 | gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.10646 | % | ss_cold | -0.10646 | -0.050357 | missed on the schematic | schematic |
-| gm/go of a tuned cell at the top code | at least 62 | 36.862 | dB | ff_hot | 36.862 | 47.394 | missed on the schematic | schematic |
-| net alpha of the biquad at code 0 | at most 0.4 | 2.1039 | % | ff_hot | 1.3265 | 2.1039 | missed on the schematic | schematic |
-| net alpha of the biquad at code 255 | at most 0.4 | 11.866 | % | ff_hot | 0.61283 | 11.866 | missed on the schematic | schematic |
+| gm/go of a tuned cell at the top code | at least 62 | 36.862 | dB | ff_hot | 36.862 | 47.393 | missed on the schematic | schematic |
+| net alpha of the biquad at code 0 | at most 0.4 | 2.1399 | % | ff_hot | 0.89179 | 2.1399 | missed on the schematic | schematic |
+| net alpha of the biquad at code 255 | at most 0.4 | 8.1939 | % | ff_hot | 0.50936 | 8.1939 | missed on the schematic | schematic |
 | least V_DS - V_DSAT of the follower stack, 100 mV of signal | at least 50 | 241.34 | mV | ss_cold | 241.34 | 471.74 | met on the schematic | schematic |
-| DAC output rises with every code and half step | at least 1 |  |  |  |  |  | not measured | schematic |
+| DAC output rises with every code and half step | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
+| a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 87.84 | ns | ff_hot | 82.573 | 87.84 | met on the schematic | schematic |
 | deselected tone input at vi, 60 MHz | at least 60 | 139.82 | dB | ff_hot | 139.82 | 187.93 | met on the schematic | schematic |
 | deselected signal input at vi, 60 MHz | at least 60 | 139.43 | dB | ff_hot | 139.43 | 158.52 | met on the schematic | schematic |
 | change of the limiter path's load on bp between calibration and normal operation | at least -1.2, at most 1.2 | -0.25709 | fF | ff_hot | -0.25709 | -0.20495 | met on the schematic | schematic |
-| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.71765 | % | ff_hot | 0.49697 | 0.71765 | missed on the schematic | schematic |
-| notch frequency at code 0, at least 4% below 16 MHz | at most 15.38 | 15.951 | MHz | ff_hot | 10.908 | 15.951 | missed on the schematic | schematic |
-| notch frequency at code 255 with the half step, at least 4% above 24 MHz | at least 24.96 | 23.137 | MHz | ss_cold | 23.137 | 27.178 | missed on the schematic | schematic |
-| largest step of w0 between neighbouring kept values | at most 0.7 | 0.55466 | % | ss_cold | 0.42945 | 0.55466 | met on the schematic | schematic |
+| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.72594 | % | ff_hot | 0.52016 | 0.72594 | missed on the schematic | schematic |
+| notch frequency at code 0, at least 4% below 16 MHz | at most 15.38 | 16.471 | MHz | ff_hot | 11.098 | 16.471 | missed on the schematic | schematic |
+| notch frequency at code 255 with the half step, at least 4% above 24 MHz | at least 24.96 | 22.114 | MHz | ss_cold | 22.114 | 25.951 | missed on the schematic | schematic |
+| largest step of w0 between neighbouring kept values | at most 0.7 | 0.46673 | % | ss_cold | 0.36428 | 0.46673 | met on the schematic | schematic |
 
 <!-- end of results -->
 
@@ -86,7 +87,29 @@ The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 
 
 The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with eight runs side by side on 8 cores, so a run takes longer there than alone.
 
+In that run the calibrate runs took 4.6 to 8.3 minutes each, against the 6 budgeted for one run. The slowest, at ss_cold and 24 MHz, spent 5.4 minutes in the calibration transient and almost 3 minutes in the interferer and .ac decks, because at ss_cold every operating point of the analog part falls back to ngspice's transient solution (the common-mode coupling behind `loop_stability`). That fallback is not fixed yet.
+
 <!-- cpu: written by scripts/cpu.py -->
+
+From the same clean-clone CI run on commit b5c092c, whose .ci/run took 162 CPU-minutes (user and system) and 27 minutes on 8 cores.
+
+| Bench | Runs | Longest run, min | All runs, CPU-min |
+|---|---|---|---|
+| biquad | 3 | 0.8 | 1.3 |
+| bp_load | 3 | 4.9 | 14.5 |
+| buffer | 3 | 0.1 | 0.4 |
+| calibrate | 17 | 8.3 | 97.2 |
+| dac | 3 | 4.3 | 7.5 |
+| dac_step | 3 | 0.5 | 1.2 |
+| decision_noise | 3 | 1.0 | 1.8 |
+| gm_tuned | 3 | 0.4 | 1.0 |
+| mux | 3 | 0.0 | 0.0 |
+| response | 3 | 7.4 | 14.8 |
+| stability | 3 | 5.3 | 10.7 |
+| startup | 3 | 0.2 | 0.7 |
+| tuning | 3 | 9.1 | 11.7 |
+| all | 53 | | 162.8 |
+
 <!-- end of cpu -->
 
 ## Layout of the project
