@@ -67,10 +67,11 @@ class Corner:
     def run(self, name, deck, timeout=1800, restarts=2):
         """Run one deck in batch mode; any ngspice error or missing output fails.
 
-        ngspice's d_cosim bridge to Icarus can deadlock while the two threads
-        start, leaving a process that uses no CPU at all. Such a run is killed
-        after STALL seconds without CPU and started again, at most `restarts`
-        times, and each restart is reported on stderr.
+        A co-simulation that does not start can leave ngspice waiting on its
+        Icarus thread with no CPU at all, as one whose image could not be
+        opened did. Such a run is killed after STALL seconds without CPU and
+        started again, at most `restarts` times, and each restart is reported
+        on stderr.
         """
         deck_path = self.path(name + ".sp")
         log_path = self.path(name + ".log")
@@ -83,7 +84,7 @@ class Corner:
                 break
             if attempt == restarts:
                 raise BenchError(f"{name}: ngspice stalled in every one of {restarts + 1} starts")
-            print(f"{name}: ngspice used no CPU for {STALL} s (d_cosim start-up deadlock), "
+            print(f"{name}: ngspice used no CPU for {STALL} s (co-simulation stalled), "
                   f"restart {attempt + 1} of {restarts}", file=sys.stderr, flush=True)
         with open(log_path) as handle:
             text = handle.read()
@@ -123,7 +124,11 @@ def watch(command, folder, log, timeout, stall=None, poll=None):
         try:
             cpu = cpu_seconds(process.pid)
         except (OSError, IndexError, ValueError):
-            continue
+            if process.poll() is not None:
+                return process.returncode
+            process.kill()
+            process.wait()
+            raise BenchError(f"the CPU time of {command[0]} cannot be read")
         if cpu > last_cpu:
             last_cpu, last_progress = cpu, now
         if now - start > timeout:
