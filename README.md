@@ -19,7 +19,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:0], half step --> two-stage DAC -
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 21 December 2026 on commit b5c092c (.ci/run, signoff run signoff/hopin.toml, SIGNOFF OPEN; the later commits change only the README, docs and plots). Every figure comes from the schematic (no layout yet).
+From the clean-clone CI run of 21 December 2026 on commit b5c092c (.ci/run, signoff run signoff/hopin.toml, SIGNOFF OPEN; the later commits change the README, docs and plots, add a project row to the pending list and reword the bench plumbing's stall handling). Every figure comes from the schematic (no layout yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
