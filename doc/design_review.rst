@@ -277,8 +277,10 @@ stands.
        feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half
        the run.
      - The CPU figures in the README, from the CI run named there: about 4.3 CPU-minutes
-       for one calibrate run at tt alone, and about 155 CPU-minutes for the whole
-       sign-off.
+       for one calibrate run at tt alone, and 162 CPU-minutes for the whole of
+       ``.ci/run``. In that run the calibrate runs took 4.6 to 8.3 minutes each with
+       eight side by side, so the 6-minute budget for one run is still missed at
+       ss_cold (listed as ``calibrate_cpu``).
    * - C9
      - The passband is -2.26 dB at 5 MHz and -2.06 dB at 60 MHz at ss_cold. The summer
        gain is gmf times a poly load, and gmf at a fixed bias does not follow 1/R.
