@@ -277,8 +277,8 @@ stands.
        feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half
        the run.
      - The CPU figures in the README, from the CI run named there: about 4.3 CPU-minutes
-       for one calibrate run at tt alone, and 162 CPU-minutes for the whole of
-       ``.ci/run``. In that run the calibrate runs took 4.6 to 8.3 minutes each with
+       for one calibrate run at tt alone, and 168 CPU-minutes for the whole of
+       ``.ci/run``. In that run the calibrate runs took 5.4 to 8.0 minutes each with
        eight side by side, so the 6-minute budget for one run is still missed at
        ss_cold (listed as ``calibrate_cpu``).
    * - C9

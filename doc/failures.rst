@@ -231,8 +231,8 @@ Interferer moving the notch
    degeneration, 42.4 dB .ac and 35.8 dB live; six units at 2.25 times, 37.3 and
    34.5 dB, because the code for 20 MHz fell and the units ran at less overdrive; five
    units at twice the degeneration, 44.4 and 38.6 dB. The last was kept. The whole
-   calibration at tt then gave 43.7 dB .ac and 39.7 dB live, with the range about 6%
-   lower at every code and 0.42 mW more supply at 20 MHz.
+   calibration at tt then gave 43.7 dB .ac and 39.7 dB live, with 0.42 mW more supply
+   at 20 MHz and a lower top of the range (see below).
 
 Clock breakpoints in the calibration run
    A pulse clock puts four breakpoints in every 25 ns period, and each one restarts the
@@ -242,8 +242,8 @@ Clock breakpoints in the calibration run
    sine. The clock pin feeds only the FSM's receiver in d_cosim, so the bench drives it
    with a full-swing 40 MHz sine from 50 ohm. The calibration transient now stops when
    cal_done rises, the interferer and idle part run as a second transient of the analog
-   part at the kept code, and both use KLU. One calibrate run at tt fell from 588 to
-   about 300 CPU-seconds.
+   part at the kept code, and both use KLU. One calibrate run at tt, alone on the
+   machine, fell from 588 to about 260 CPU-seconds.
 
 Time step of the calibration
    The kept value must not depend on the time-step control. At tt and 20 MHz the

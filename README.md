@@ -19,7 +19,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:0], half step --> two-stage DAC -
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 21 December 2026 on commit b5c092c (.ci/run, signoff run signoff/hopin.toml, SIGNOFF OPEN; the later commits change the README, docs and plots, add a project row to the pending list and reword the bench plumbing's stall handling). Every figure comes from the schematic (no layout yet).
+From the clean-clone CI run of 21 December 2026 on commit ff16fd3 (.ci/run, signoff run signoff/hopin.toml, SIGNOFF OPEN; the later commits change only docs and the wording of one project row in the pending list). Every figure comes from the schematic (no layout yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -87,28 +87,28 @@ The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 
 
 The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with eight runs side by side on 8 cores, so a run takes longer there than alone.
 
-In that run the calibrate runs took 4.6 to 8.3 minutes each, against the 6 budgeted for one run. The slowest, at ss_cold and 24 MHz, spent 5.4 minutes in the calibration transient and almost 3 minutes in the interferer and .ac decks, because at ss_cold every operating point of the analog part falls back to ngspice's transient solution (the common-mode coupling behind `loop_stability`). That fallback is not fixed yet.
+In that run the calibrate runs took 5.4 to 8.0 minutes each, against the 6 budgeted for one run. The slowest, at ss_cold and 24 MHz, spent most of its time in the calibration transient and almost 3 minutes in the interferer and .ac decks, because at ss_cold every operating point of the analog part falls back to ngspice's transient solution (the common-mode coupling behind `loop_stability`). That fallback is not fixed yet.
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit b5c092c, whose .ci/run took 162 CPU-minutes (user and system) and 27 minutes on 8 cores.
+From the same clean-clone CI run on commit ff16fd3, whose .ci/run took 168 CPU-minutes (user and system) and 29 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 0.8 | 1.3 |
-| bp_load | 3 | 4.9 | 14.5 |
+| biquad | 3 | 0.9 | 1.4 |
+| bp_load | 3 | 5.8 | 16.9 |
 | buffer | 3 | 0.1 | 0.4 |
-| calibrate | 17 | 8.3 | 97.2 |
-| dac | 3 | 4.3 | 7.5 |
-| dac_step | 3 | 0.5 | 1.2 |
-| decision_noise | 3 | 1.0 | 1.8 |
-| gm_tuned | 3 | 0.4 | 1.0 |
+| calibrate | 17 | 8.0 | 100.2 |
+| dac | 3 | 4.5 | 7.9 |
+| dac_step | 3 | 0.6 | 1.2 |
+| decision_noise | 3 | 1.0 | 1.9 |
+| gm_tuned | 3 | 0.4 | 1.1 |
 | mux | 3 | 0.0 | 0.0 |
-| response | 3 | 7.4 | 14.8 |
-| stability | 3 | 5.3 | 10.7 |
-| startup | 3 | 0.2 | 0.7 |
-| tuning | 3 | 9.1 | 11.7 |
-| all | 53 | | 162.8 |
+| response | 3 | 6.1 | 12.3 |
+| stability | 3 | 4.9 | 9.4 |
+| startup | 3 | 0.2 | 0.6 |
+| tuning | 3 | 10.9 | 14.7 |
+| all | 53 | | 168.0 |
 
 <!-- end of cpu -->
 
