@@ -1,11 +1,8 @@
-biquad core: notch frequency, residual and passband at the code ends
+biquad core: net alpha and passband at the ends of every band
 
 vdd vdd 0 {vdd}
 vvss vss 0 0
 vcm vcm 0 0.5
-iit itune 0 dc 25.07u
-icore ibcore 0 dc 10u
-icmfb ibcmfb 0 dc 10u
 vqe1 qe1 0 {vdd}
 vqe1b qe1b 0 0
 vqe2 qe2 0 {vdd}
@@ -13,11 +10,42 @@ vqe2b qe2b 0 0
 vqe4 qe4 0 0
 vqe4b qe4b 0 {vdd}
 
+* tuning bias from the bias cell and the dac
+ven en 0 {vdd}
+venb enb 0 0
+xbias en enb vbias ib_dac ibcore ibcmfb ib_buf ib_tap ib_lima ib_limb vdd vss bias
+.subckt hold pin vdd
+xd pin pin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends hold
+xhb ib_buf vdd hold
+xht ib_tap vdd hold
+xha ib_lima vdd hold
+xhl ib_limb vdd hold
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vn0 c0b 0 {vdd}
+vn1 c1b 0 {vdd}
+vn2 c2b 0 {vdd}
+vn3 c3b 0 {vdd}
+vn4 c4b 0 {vdd}
+vn5 c5b 0 {vdd}
+vh h 0 0
+vhb hb 0 {vdd}
+xdac ib_dac c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b h hb itune vdd vss dac
+vbc1 bc1 0 {vdd}
+vbc2 bc2 0 {vdd}
+vbc3 bc3 0 {vdd}
+
 vip vip vcm dc 0 ac 0.5
 vin vin vcm dc 0 ac 0.5 180
 
 .include $ROOT/cells/biquad.spice
-xdut vip vin sump sumn bpp bpn itune ibcore ibcmfb vcm qe1 qe1b qe2 qe2b qe4 qe4b vdd vss biquad
+xdut vip vin sump sumn bpp bpn itune ibcore ibcmfb vcm qe1 qe1b qe2 qe2b qe4 qe4b bc1 bc2 bc3 vdd vss
++ biquad
 
 * buffer gates on sum, tap gates on bp
 cloadsp sump 0 100f
@@ -28,26 +56,42 @@ ctapbn bpn 0 10f
 .control
 set num_threads=1
 save v(vip) v(vin) v(bpp) v(bpn) v(sump) v(sumn) i(vip) i(vdd)
-let it_list = vector(3)
-* tune currents of codes 0, 128 and 255 with the half step, from the dac at tt
-let it_list[0] = 8.17u
-let it_list[1] = 25.07u
-let it_list[2] = 54.84u
-let f0 = vector(3)
-let alpha = vector(3)
-let gain5 = vector(3)
-let gain60 = vector(3)
-let cin = vector(3)
-let sgn = vector(3)
+setplot const
+let supply = @vdd[dc]
+
+* the ends of each band: dac code 0, then code 63 with the half step
+let count = 8
+let f0 = vector(count)
+let alpha = vector(count)
+let sgn = vector(count)
+let gain5 = vector(count)
+let gain60 = vector(count)
 let fm = 0
 let hreflin = 0
 let k = 0
-while k < 3
-  alter iit dc = it_list[k]
+while k < count
+  let band = floor(k/2)
+  let top = k - 2*band
+  let level = supply*top
+  let inverse = supply - level
+  let bit = 0
+  while bit < 6
+    alter vc$&bit dc = $&level
+    alter vn$&bit dc = $&inverse
+    let bit = bit + 1
+  end
+  alter vh dc = $&level
+  alter vhb dc = $&inverse
+  let group = 1
+  while group < 4
+    let level = supply*(band < group)
+    alter vbc$&group dc = $&level
+    let group = group + 1
+  end
+
   ac dec 200 100k 70meg
   let phbp = 180/pi*phase((v(bpp)-v(bpn))/(v(vip)-v(vin)))
   let hdb = db((v(sump)-v(sumn))/(v(vip)-v(vin)))
-  let cinvec = -imag(i(vip))/(2*pi*frequency*0.5)
   let fz = 0
   meas ac fz when phbp=0 cross=1
   if fz = 0
@@ -57,12 +101,10 @@ while k < 3
   meas ac href find hdb at=100k
   meas ac g5 find hdb at=5meg
   meas ac g60 find hdb at=60meg
-  meas ac c20 find cinvec at=20meg
   let fm[0] = fz
   let f0[k] = fz
   let gain5[k] = g5
   let gain60[k] = g60
-  let cin[k] = c20
   let hreflin[0] = 10^(href/20)
   destroy all
   ac lin 1 $&fm $&fm
@@ -71,36 +113,56 @@ while k < 3
   destroy all
   let k = k + 1
 end
+
+let worst_low = 0
+let worst_high = 0
 let k = 0
-while k < 3
+while k < count
+  let band = floor(k/2)
+  if k - 2*band = 0
+    set tag = low_band$&band
+    if alpha[k] > worst_low
+      let worst_low = alpha[k]
+    end
+  else
+    set tag = high_band$&band
+    if alpha[k] > worst_high
+      let worst_high = alpha[k]
+    end
+  end
   let f0_mhz = f0[k]/1e6
   let alpha_pct = alpha[k]
   let alpha_signed_pct = alpha[k]*sgn[k]
   let depth_db = -db(alpha[k]/100)
   let gain_5mhz_db = gain5[k]
   let gain_60mhz_db = gain60[k]
-  let cin_ff = cin[k]*1e15
-  if k = 0
-    set tag = code0
-  end
-  if k = 1
-    set tag = code128
-  end
-  if k = 2
-    set tag = code255
-  end
   echo "f0_mhz_$tag = $&f0_mhz"
   echo "depth_db_$tag = $&depth_db"
   echo "alpha_pct_$tag = $&alpha_pct"
   echo "alpha_signed_pct_$tag = $&alpha_signed_pct"
   echo "gain_5mhz_db_$tag = $&gain_5mhz_db"
   echo "gain_60mhz_db_$tag = $&gain_60mhz_db"
-  echo "cin_ff_$tag = $&cin_ff"
   let k = k + 1
 end
+echo "alpha_pct_low = $&worst_low"
+echo "alpha_pct_high = $&worst_high"
 
-* output noise and supply current at mid code
-alter iit dc = 25.07u
+* output noise and supply current in band 1 at dac code 32
+let level = 0
+let inverse = supply
+let bit = 0
+while bit < 5
+  alter vc$&bit dc = $&level
+  alter vn$&bit dc = $&inverse
+  let bit = bit + 1
+end
+alter vc5 dc = $&inverse
+alter vn5 dc = $&level
+alter vh dc = $&level
+alter vhb dc = $&inverse
+alter vbc1 dc = $&level
+alter vbc2 dc = $&inverse
+alter vbc3 dc = $&inverse
 delete all
 noise v(sump,sumn) vip dec 20 1meg 60meg
 setplot noise2

@@ -5,7 +5,7 @@ vvss vss 0 0
 vcm vcm 0 0.5
 
 * biquad bias, ideal
-iit itune 0 dc 12.8u
+iit itune 0 dc 20u
 icore ibcore 0 dc 10u
 icmfb ibcmfb 0 dc 10u
 vqe1 qe1 0 {vdd}
@@ -38,7 +38,8 @@ rsn inn 0 50
 
 .include $ROOT/cells/biquad.spice
 xmux inp inn tonep tonen vip vin vcm sel selb vdd vss mux
-xcore vip vin sump sumn bpp bpn itune ibcore ibcmfb vcm qe1 qe1b qe2 qe2b qe4 qe4b vdd vss biquad
+xcore vip vin sump sumn bpp bpn itune ibcore ibcmfb vcm qe1 qe1b qe2 qe2b qe4 qe4b vss vdd vdd vdd vss
++ biquad
 cloadsp sump 0 100f
 cloadsn sumn 0 100f
 xtap vip vin bpp bpn tvip tvin tbpp tbpn ib_tap vdd vss tap
@@ -52,8 +53,8 @@ let ft = 16e6
 let tone_pk = 0.2
 let tsample = 25n
 
-* w0 onto the tone
-set itv = 12.8u
+* w0 onto the tone in band 1, where the fsm places 16 mhz
+set itv = 20u
 let k = 0
 while k < 5
   alter iit dc = $itv

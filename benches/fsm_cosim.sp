@@ -1,8 +1,8 @@
-calibration fsm in d_cosim, pd stuck at 1 and then a pd that flips at a known code
+calibration fsm in d_cosim, pd stuck at 0 and then a pd from a banded tuning law
 
 .param tclk = 25n
-.param threshold = 150
-.param skew = 2
+.param fdirect = {1.2 * (1 + 0.38 * 59.75 / 64)}
+.param fswapped = {1.2 * (1 + 0.38 * 55.75 / 64)}
 
 vdd vdd 0 {vdd}
 
@@ -17,19 +17,25 @@ renable enable_src enable 50
 cenable enable 0 20f
 
 * one request after the hold-off for each case
-vstart start_src 0 pwl(0 0 7.01u 0 7.012u {vdd} 7.31u {vdd} 7.312u 0 15.01u 0 15.012u {vdd} 15.31u {vdd} 15.312u 0)
+vstart start_src 0 pwl(0 0 7.01u 0 7.012u {vdd} 7.31u {vdd} 7.312u 0 16.01u 0 16.012u {vdd} 16.31u {vdd} 16.312u 0)
 rstart start_src start 50
 cstart start 0 20f
 
 * pd stand-in
-* Stuck at 1 until 14 us. Then it says w0 is below the tone for codes under
-* threshold + skew in the direct state and under threshold - skew when
-* swapped, with the swapped sense inverted, so the kept code should be
-* threshold - 1 with the half step set.
+* Stuck at 0 until 15 us, which is no tone: band 0, code 63 with the half
+* step. Then w0 = 1.2^band (1 + 0.38 (n + half/2) / 64) against a tone seen
+* at code 59.75 of band 1 in the direct state and at 55.75 when swapped, with
+* the swapped sense inverted. At DAC code 20 the direct state chooses band 2
+* and the swapped one band 1, so the kept code should be band 1 with A = 59
+* and B = 55, code 121 with the half step. Averaging across the bands would
+* not give it.
 bcode code 0 v = (v(c7)*128 + v(c6)*64 + v(c5)*32 + v(c4)*16 + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0)) / {vdd}
-bpd pd_src 0 v = time < 14u ? {vdd} :
-+ (v(swap) > {vdd}/2 ? (v(code) < {threshold} - {skew} - 0.5 ? 0 : {vdd}) :
-+ (v(code) < {threshold} + {skew} - 0.5 ? {vdd} : 0))
+bband band 0 v = (v(c7)*2 + v(c6)) / {vdd}
+bdac dac 0 v = (v(c5)*32 + v(c4)*16 + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0) + v(half)*0.5) / {vdd}
+bfreq freq 0 v = pow(1.2, v(band)) * (1 + 0.38 * v(dac) / 64)
+bpd pd_src 0 v = time < 15u ? 0 :
++ (v(swap) > {vdd}/2 ? (v(freq) < {fswapped} ? 0 : {vdd}) :
++ (v(freq) < {fdirect} ? {vdd} : 0))
 rpd pd_src pd 1k
 cpd pd 0 20f
 
@@ -73,18 +79,18 @@ let t_start1 = -1
 let t_done1 = -1
 let t_start2 = -1
 let t_done2 = -1
-tran 0.5n 22u 0 0.5n
+tran 0.5n 24u 0 0.5n
 
 * stuck case
 meas tran t_start1 when v(start_level)=0.5 rise=1
 meas tran t_done1 when v(done_level)=0.5 rise=1
-meas tran code1 find v(code) at=14u
-meas tran half1 find v(half_level) at=14u
+meas tran code1 find v(code) at=15u
+meas tran half1 find v(half_level) at=15u
 * flip case
 meas tran t_start2 when v(start_level)=0.5 rise=2
 meas tran t_done2 when v(done_level)=0.5 rise=2
-meas tran code2 find v(code) at=21.9u
-meas tran half2 find v(half_level) at=21.9u
+meas tran code2 find v(code) at=23.9u
+meas tran half2 find v(half_level) at=23.9u
 
 let tclk = 25n
 if t_done1 > t_start1

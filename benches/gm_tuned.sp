@@ -4,11 +4,32 @@ vdd vdd 0 {vdd}
 vcm vcm 0 0.5
 ven en 0 {vdd}
 venb enb 0 0
-iit itune 0 dc 20u
-icore ibcore 0 dc 10u
-
-icmfb ibcmfb 0 dc 10u
 vvss vss 0 0
+
+* tuning current from the bias cell and the dac
+xbiascell en enb vbias ib_dac ibcore ibcmfb ib_buf ib_tap ib_lima ib_limb vdd vss bias
+.subckt hold pin vdd
+xd pin pin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends hold
+xhb ib_buf vdd hold
+xht ib_tap vdd hold
+xha ib_lima vdd hold
+xhl ib_limb vdd hold
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vn0 c0b 0 {vdd}
+vn1 c1b 0 {vdd}
+vn2 c2b 0 {vdd}
+vn3 c3b 0 {vdd}
+vn4 c4b 0 {vdd}
+vn5 c5b 0 {vdd}
+vh h 0 0
+vhb hb 0 {vdd}
+xdac ib_dac c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b h hb itune vdd vss dac
 
 * tuning bias of the biquad
 xbias itune ibcore ibcmfb vcm pcas ncas nload spcas sncas snload vdd vss core_bias
@@ -39,10 +60,13 @@ save @m.xa.xncasp.msky130_fd_pr__nfet_01v8[vds] @m.xa.xncasp.msky130_fd_pr__nfet
 save @m.xa.xncasn.msky130_fd_pr__nfet_01v8[vds] @m.xa.xncasn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xa.xloadp.msky130_fd_pr__nfet_01v8[vds] @m.xa.xloadp.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xa.xloadn.msky130_fd_pr__nfet_01v8[vds] @m.xa.xloadn.msky130_fd_pr__nfet_01v8[vdsat]
-let it_list = vector(3)
-let it_list[0] = 6.17u
-let it_list[1] = 20u
-let it_list[2] = 41.5u
+setplot const
+let supply = @vdd[dc]
+* dac codes 0, 32 and 63 with the half step
+let code_list = vector(3)
+let code_list[0] = 0
+let code_list[1] = 32
+let code_list[2] = 63
 let gm_small = vector(3)
 let compression = vector(3)
 let hd3 = vector(3)
@@ -57,7 +81,19 @@ let a3 = 0
 let rload = 0
 let k = 0
 while k < 3
-  alter iit dc = it_list[k]
+  let code = code_list[k]
+  let bit = 0
+  while bit < 6
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
+    let inverse = supply - level
+    alter vc$&bit dc = $&level
+    alter vn$&bit dc = $&inverse
+    let bit = bit + 1
+  end
+  let level = supply*(k = 2)
+  let inverse = supply - level
+  alter vh dc = $&level
+  alter vhb dc = $&inverse
   alter rla resistance = 10
 
   * small-signal gm and output conductance at 1 khz, excess phase at 20 mhz
@@ -116,43 +152,43 @@ while k < 3
 end
 let gm_us = gm_small[1]
 echo "gm_us = $&gm_us"
-let gm_code0_us = gm_small[0]
-echo "gm_code0_us = $&gm_code0_us"
-let gm_code255_us = gm_small[2]
-echo "gm_code255_us = $&gm_code255_us"
+let gm_bottom_us = gm_small[0]
+echo "gm_bottom_us = $&gm_bottom_us"
+let gm_top_us = gm_small[2]
+echo "gm_top_us = $&gm_top_us"
 let span = gm_small[2]/gm_small[0]
 echo "gm_span = $&span"
 let compression_pct = compression[1]
 echo "compression_pct = $&compression_pct"
-let compression_code0_pct = compression[0]
-echo "compression_code0_pct = $&compression_code0_pct"
-let compression_code255_pct = compression[2]
-echo "compression_code255_pct = $&compression_code255_pct"
+let compression_bottom_pct = compression[0]
+echo "compression_bottom_pct = $&compression_bottom_pct"
+let compression_top_pct = compression[2]
+echo "compression_top_pct = $&compression_top_pct"
 let hd3_dbc = hd3[1]
 echo "hd3_dbc = $&hd3_dbc"
-let hd3_code0_dbc = hd3[0]
-echo "hd3_code0_dbc = $&hd3_code0_dbc"
-let hd3_code255_dbc = hd3[2]
-echo "hd3_code255_dbc = $&hd3_code255_dbc"
+let hd3_bottom_dbc = hd3[0]
+echo "hd3_bottom_dbc = $&hd3_bottom_dbc"
+let hd3_top_dbc = hd3[2]
+echo "hd3_top_dbc = $&hd3_top_dbc"
 let gm_go_db = gm_go[2]
 echo "gm_go_db = $&gm_go_db"
-let gm_go_code0_db = gm_go[0]
-echo "gm_go_code0_db = $&gm_go_code0_db"
+let gm_go_bottom_db = gm_go[0]
+echo "gm_go_bottom_db = $&gm_go_bottom_db"
 let gm_go_code128_db = gm_go[1]
 echo "gm_go_code128_db = $&gm_go_code128_db"
 let excess_phase_mrad = lag[1]
 echo "excess_phase_mrad = $&excess_phase_mrad"
-let excess_phase_code0_mrad = lag[0]
-echo "excess_phase_code0_mrad = $&excess_phase_code0_mrad"
-let excess_phase_code255_mrad = lag[2]
-echo "excess_phase_code255_mrad = $&excess_phase_code255_mrad"
+let excess_phase_bottom_mrad = lag[0]
+echo "excess_phase_bottom_mrad = $&excess_phase_bottom_mrad"
+let excess_phase_top_mrad = lag[2]
+echo "excess_phase_top_mrad = $&excess_phase_top_mrad"
 let least = vecmin(headroom)
 echo "headroom_mv = $&least"
-let headroom_code0_mv = headroom[0]
-echo "headroom_code0_mv = $&headroom_code0_mv"
+let headroom_bottom_mv = headroom[0]
+echo "headroom_bottom_mv = $&headroom_bottom_mv"
 let headroom_code128_mv = headroom[1]
 echo "headroom_code128_mv = $&headroom_code128_mv"
-let headroom_code255_mv = headroom[2]
-echo "headroom_code255_mv = $&headroom_code255_mv"
+let headroom_top_mv = headroom[2]
+echo "headroom_top_mv = $&headroom_top_mv"
 .endc
 .end

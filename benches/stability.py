@@ -11,17 +11,14 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from hopin import measure
 from hopin.loop import loop_gain, margin
 from hopin.bench import ROOT, BenchError, Corner, emit, main
+from hopin.tune import HOLD, band_pins, tune_bias
 
-# tune current at code 255 with the half step and at code 0, from the dac bench at each
-# corner (the ff_hot top is its code-0 current times the tt span, 6.7)
-TUNE_CURRENT = {"tt": (54.84e-6, 8.17e-6), "ss_cold": (47.8e-6, 7.26e-6), "ff_hot": (38.5e-6, 5.76e-6)}
+# the ends of the tuning range: least capacitance at the top current, most at the bottom
+SETTINGS = {"top": (3, 63, 1), "bottom": (0, 0, 0)}
 
 
 def codes(corner):
-    if corner.name not in TUNE_CURRENT:
-        raise BenchError(f"no tune currents for corner {corner.name}")
-    top, bottom = TUNE_CURRENT[corner.name]
-    return (("top", top), ("bottom", bottom))
+    return tuple(SETTINGS)
 
 # loop name, the cell that holds the loop, the net to break, the instances that drive it
 LOOPS = (
@@ -117,13 +114,12 @@ def probed_biquad(loop):
     return child.text(owner + "_probed") + "\n\n" + biquad.text("biquad_probed")
 
 
-def instance_block(corner, tag, itune, extra, subckt="biquad_probed"):
-    """One biquad at one code with its own bias sources, vi held at vcm, sum and bp loaded."""
-    return f"""iit_{tag} itune_{tag} 0 dc {itune}
-icore_{tag} core_{tag} 0 dc 10u
-icmfb_{tag} cmfb_{tag} 0 dc 10u
+def instance_block(corner, tag, setting, extra, subckt="biquad_probed"):
+    """One biquad at one kept value, biased by its own bias cell and DAC, vi at vcm, sum and bp loaded."""
+    band, code, half = SETTINGS[setting]
+    return f"""{tune_bias(tag, code, half, f"itune_{tag}", f"core_{tag}", f"cmfb_{tag}")}
 x{tag} vi vi sump_{tag} sumn_{tag} bpp_{tag} bpn_{tag} itune_{tag} core_{tag} cmfb_{tag} vcm
-+ qon qoff qon qoff qoff qon vdd vss {extra} {subckt}
++ qon qoff qon qoff qoff qon {band_pins(band)} vdd vss {extra} {subckt}
 cloadsp_{tag} sump_{tag} 0 100f
 cloadsn_{tag} sumn_{tag} 0 100f
 ctapbp_{tag} bpp_{tag} 0 10f
@@ -144,20 +140,21 @@ def loop_deck(corner, loop):
     """Four copies of the broken biquad: each code with voltage and with current injection."""
     name = loop[0]
     blocks, probes, analyses = [], [], []
-    for code, itune in codes(corner):
+    for code in codes(corner):
         for mode in ("v", "i"):
             tag = f"{mode}{code}"
-            blocks.append(instance_block(corner, tag, itune, f"load_{tag} drive_{tag}"))
+            blocks.append(instance_block(corner, tag, code, f"load_{tag} drive_{tag}"))
             probes.append(f"vprobe_{tag} load_{tag} drive_{tag} dc 0 ac {1 if mode == 'v' else 0}")
             probes.append(f"iprobe_{tag} 0 load_{tag} dc 0 ac {1 if mode == 'i' else 0}")
         analyses.append(f"let tv_{code} = -v(drive_v{code})/v(load_v{code})")
         analyses.append(f"let ti_{code} = i(vprobe_i{code})/(1 - i(vprobe_i{code}))")
         table = corner.path(f"{name}_{code}.txt")
         analyses.append(f"wrdata {table} real(tv_{code}) imag(tv_{code}) real(ti_{code}) imag(ti_{code})")
-    saves = " ".join(f"load_v{code} drive_v{code} i(vprobe_i{code})" for code, _ in codes(corner))
+    saves = " ".join(f"load_v{code} drive_v{code} i(vprobe_i{code})" for code in codes(corner))
     return f"""biquad {name} loop broken at its driving pins
 {corner.includes(parents=[])}
 {probed_biquad(loop)}
+{HOLD}
 {supplies(corner)}
 {chr(10).join(blocks)}
 {chr(10).join(probes)}
@@ -174,8 +171,8 @@ save {saves}
 def peaking_deck(corner):
     """The closed loops with the reference moved: common mode of bp, lp and sum against vcm."""
     blocks, analyses = [], []
-    for code, itune in codes(corner):
-        blocks.append(instance_block(corner, code, itune, "", subckt="biquad"))
+    for code in codes(corner):
+        blocks.append(instance_block(corner, code, code, "", subckt="biquad"))
         columns = []
         for node in ("bp", "lp", "sum"):
             plus, minus = (f"x{code}.{node}p", f"x{code}.{node}n") if node == "lp" else \
@@ -185,6 +182,7 @@ def peaking_deck(corner):
         analyses.append(f"wrdata {corner.path('peaking_' + code + '.txt')} {' '.join(columns)}")
     return f"""biquad common-mode response to the reference
 {corner.includes(parents=["biquad"])}
+{HOLD}
 {supplies(corner, "ac 1")}
 {chr(10).join(blocks)}
 .control
@@ -202,7 +200,7 @@ def run():
     for loop in LOOPS:
         name = loop[0]
         corner.run(name, loop_deck(corner, loop))
-        for code, _ in codes(corner):
+        for code in codes(corner):
             frequency, gain = loop_gain(measure.read_table(corner.path(f"{name}_{code}.txt"), 8))
             unity, phase_margin, low_db = margin(frequency, gain)
             emit(f"pm_{name}_{code}_deg", phase_margin)
@@ -212,7 +210,7 @@ def run():
             margins.append(phase_margin)
 
     corner.run("peaking", peaking_deck(corner))
-    for code, _ in codes(corner):
+    for code in codes(corner):
         rows = measure.read_table(corner.path(f"peaking_{code}.txt"), 6)
         for column, node in ((1, "bp"), (3, "lp"), (5, "sum")):
             response = rows[:, column]

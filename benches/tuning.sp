@@ -40,10 +40,10 @@ set num_threads=1
 option reltol=1e-5 vntol=1e-9 abstol=1e-15
 save xdut.bpp xdut.bpn xdut.vip xdut.vin
 
-* codes as twice the code plus the half step; both neighbours of the two largest carries
+* kept values as twice the code plus the half step: the ends and the middle carry of each band
 setplot const
 let supply = @vdd[dc]
-compose steps values 0 1 2 3 4 5 6 7 8 9 64 126 127 128 129 192 254 255 256 257 320 384 448 510 511
+compose steps values 0 1 2 63 64 126 127 128 129 130 191 192 254 255 256 257 258 319 320 382 383 384 385 386 447 448 510 511
 let count = length(steps)
 let f0 = vector(count)*0
 let found = 1
@@ -99,17 +99,17 @@ while k < count
   let k = k + 1
 end
 
-* steps in w0 per whole code: direct below code 5, else averaged over the span
+* steps in w0 inside each band: neighbours directly, else averaged over the span
 let maxstep = 0
 let mono = 1
 let k = 0
 while k < count - 1
-  let span = (steps[k+1] - steps[k])/2
-  let rise = f0[k+1]/f0[k]
-  if rise <= 1
-    let mono = 0
-  end
-  if span >= 1
+  if floor(steps[k+1]/128) = floor(steps[k]/128)
+    let span = steps[k+1] - steps[k]
+    let rise = f0[k+1]/f0[k]
+    if rise <= 1
+      let mono = 0
+    end
     let st = rise^(1/span) - 1
     if st > maxstep
       let maxstep = st
@@ -117,12 +117,15 @@ while k < count - 1
   end
   let k = k + 1
 end
+
+* overlap of each band's top with the next band's bottom
+let overlap = 1
 let k = 0
-while k < count - 2
-  if steps[k+2] - steps[k] = 2
-    let st = f0[k+2]/f0[k] - 1
-    if st > maxstep
-      let maxstep = st
+while k < count - 1
+  if floor(steps[k+1]/128) > floor(steps[k]/128)
+    let ov = f0[k]/f0[k+1] - 1
+    if ov < overlap
+      let overlap = ov
     end
   end
   let k = k + 1
@@ -132,15 +135,15 @@ if found = 0
   echo "tuning_failed = 1"
 else
   let tuning_low_mhz = f0[0]/1e6
-  let tuning_mid_mhz = f0[13]/1e6
   let tuning_high_mhz = f0[count-1]/1e6
   let tuning_max_step_pct = maxstep*100
   let tuning_monotonic = mono
+  let tuning_overlap_pct = overlap*100
   echo "tuning_low_mhz = $&tuning_low_mhz"
-  echo "tuning_mid_mhz = $&tuning_mid_mhz"
   echo "tuning_high_mhz = $&tuning_high_mhz"
   echo "tuning_max_step_pct = $&tuning_max_step_pct"
   echo "tuning_monotonic = $&tuning_monotonic"
+  echo "tuning_overlap_pct = $&tuning_overlap_pct"
 end
 let k = 0
 while k < count

@@ -1,4 +1,5 @@
-.subckt biquad vip vin sump sumn bpp bpn itune ib_core ib_cmfb vcm qe1 qe1b qe2 qe2b qe4 qe4b vdd vss
+.subckt biquad vip vin sump sumn bpp bpn itune ib_core ib_cmfb vcm qe1 qe1b qe2 qe2b qe4 qe4b bc1 bc2 bc3
++ vdd vss
 
 * bias lines
 xbias itune ib_core ib_cmfb vcm pcas ncas nload spcas sncas snload vdd vss core_bias
@@ -45,13 +46,44 @@ xcaplpa lpa lpn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pf
 xleadlpb lpn lpb vss sky130_fd_pr__res_high_po w=5 l=2 ; matches leadbpa
 xcaplpb lpb lpp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pf
 
-* grounded share of the 2 pf a side
+* grounded share
 * Most of the capacitance is grounded on purpose: the common-mode loops of bp and lp are coupled
 * through the tails of gm3 and gm4, and only grounded capacitance slows that coupling.
-xcapbpp bpp vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 ; 1.6 pf
-xcapbpn bpn vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 ; 1.6 pf
-xcaplpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 ; 1.6 pf
-xcaplpn lpn vss sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 ; 1.6 pf
+xcapbpp bpp vss sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; 1.17 pf: with the loads, band 3 near 2.1 pf a side
+xcapbpn bpn vss sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; as capbpp
+xcaplpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; as capbpp
+xcaplpn lpn vss sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; as capbpp
+
+* band capacitors
+* The band sets C, so Q and the gm1:gm2 and gmf:gms ratios hold by unit count in every band, and
+* the tail current moves only over the DAC's span. bcN is high in the bands below N. An open
+* switch leaves its plate on the drain junction alone, about a tenth of the group.
+xb1bpp bpp b1bpp sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 ; 0.45 pf: bands step by about 1.16
+xb1bpn bpn b1bpn sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 ; as b1bpp
+xb1lpp lpp b1lpp sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 ; as b1bpp
+xb1lpn lpn b1lpn sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 ; as b1bpp
+xb2bpp bpp b2bpp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 ; 0.39 pf
+xb2bpn bpn b2bpn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 ; as b2bpp
+xb2lpp lpp b2lpp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 ; as b2bpp
+xb2lpn lpn b2lpn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 ; as b2bpp
+xb3bpp bpp b3bpp sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 ; 0.34 pf
+xb3bpn bpn b3bpn sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 ; as b3bpp
+xb3lpp lpp b3lpp sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 ; as b3bpp
+xb3lpn lpn b3lpn sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 ; as b3bpp
+
+* band switches
+xs1bpp b1bpp bc1 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; about 20 ohm at ss_cold: a small lead
+xs1bpn b1bpn bc1 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; as s1bpp
+xs1lpp b1lpp bc1 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; as s1bpp
+xs1lpn b1lpn bc1 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; as s1bpp
+xs2bpp b2bpp bc2 vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; same lead as s1
+xs2bpn b2bpn bc2 vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; as s2bpp
+xs2lpp b2lpp bc2 vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; as s2bpp
+xs2lpn b2lpn bc2 vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; as s2bpp
+xs3bpp b3bpp bc3 vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; same lead as s1
+xs3bpn b3bpn bc3 vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; as s3bpp
+xs3lpp b3lpp bc3 vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; as s3bpp
+xs3lpn b3lpn bc3 vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; as s3bpp
 
 cw_bpp bpp vss 5f ; wire
 cw_bpn bpn vss 5f ; wire

@@ -37,14 +37,18 @@ xqe2b qe2 vss vss vdd vdd qe2_b sky130_fd_sc_hd__inv_1
 xqe4 q0 q1 vss vss vdd vdd qe4 sky130_fd_sc_hd__nor2_1
 xqe4b qe4 vss vss vdd vdd qe4_b sky130_fd_sc_hd__inv_1
 
+* band decoding: each capacitor group is connected in the bands below its number
+xbc1 c6_t c7_t vss vss vdd vdd bc1 sky130_fd_sc_hd__nor2_1
+xbc3 c6_t c7_t vss vss vdd vdd bc3 sky130_fd_sc_hd__nand2_1
+
 * bias and tuning
 xbias enable_t enable_b vcm ib_dac ib_core ib_cmfb ib_buf ib_tap ib_lima ib_limb vdd vss bias
-xdac ib_dac c0_t c0_b c1_t c1_b c2_t c2_b c3_t c3_b c4_t c4_b c5_t c5_b c6_t c6_b c7_t c7_b
-+ half_t half_b itune vdd vss dac
+xdac ib_dac c0_t c0_b c1_t c1_b c2_t c2_b c3_t c3_b c4_t c4_b c5_t c5_b half_t half_b itune vdd vss dac
 
 * signal path
 xmux in_p in_n tone_p tone_n vip vin vcm tone_sel_t tone_sel_b vdd vss mux
-xbiquad vip vin sump sumn bpp bpn itune ib_core ib_cmfb vcm qe1 qe1_b qe2 qe2_b qe4 qe4_b vdd vss biquad
+xbiquad vip vin sump sumn bpp bpn itune ib_core ib_cmfb vcm qe1 qe1_b qe2 qe2_b qe4 qe4_b bc1 c7_b bc3 vdd vss
++ biquad
 xbuffer sump sumn out_p out_n ib_buf vdd vss buffer
 
 * phase detection

@@ -1,15 +1,17 @@
 """The analog part at a fixed code: phase search, .ac, .noise and distortion decks."""
 
 import math
+import os
+import re
 
 import numpy as np
 
 from hopin import measure
-from hopin.bench import BenchError
+from hopin.bench import ROOT, BenchError
 
 LOWER_PASSBAND = 5e6
 UPPER_PASSBAND = 60e6
-STEPS = 512
+BAND_STEPS = 128
 
 
 # the load that the specification puts on each output pin
@@ -107,11 +109,23 @@ wrdata {corner.path(name + '.txt')} real(ratio) imag(ratio)"""
     return math.atan2(row[0, 3], row[0, 1])
 
 
-def phase_search(corner, ftone):
-    """Kept value whose bp phase at the tone is nearest zero, by bisection.
+def band_trial(path=os.path.join(ROOT, "rtl", "hopin_fsm.sv")):
+    """DAC code at which the FSM decides the band, read from the RTL."""
+    with open(path) as handle:
+        match = re.search(r"BAND_TRIAL\s*=\s*6'd(\d+)\s*;", handle.read())
+    if not match:
+        raise BenchError(f"{path} sets no BAND_TRIAL")
+    return int(match.group(1))
 
-    The phase rises with the kept value (a higher w0 leaves the tone below the
-    resonance), so the search keeps the last value with a negative phase.
+
+def phase_search(corner, ftone):
+    """Kept value whose bp phase at the tone is nearest zero, chosen as the FSM chooses.
+
+    The band comes first, MSB first at the FSM's trial code, then a bisection
+    inside it. The phase rises with the kept value (a higher w0 leaves the
+    tone below the resonance), so each step keeps the last value with a
+    negative phase. A kept value is the band times 128 plus twice the DAC
+    code plus the half step.
     """
     phases = {}
 
@@ -120,7 +134,13 @@ def phase_search(corner, ftone):
             phases[step] = bp_phase(corner, f"search_{step}", step, ftone)
         return phases[step]
 
-    low, high = 0, STEPS - 1
+    band = 0
+    trial = 2 * band_trial()
+    for bit in (1, 0):
+        if phase((band | 1 << bit) * BAND_STEPS + trial) < 0:
+            band |= 1 << bit
+
+    low, high = band * BAND_STEPS, (band + 1) * BAND_STEPS - 1
     if phase(low) >= 0:
         return low, phases
     if phase(high) < 0:

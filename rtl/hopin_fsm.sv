@@ -19,6 +19,11 @@ module hopin_fsm (
     localparam int SWAP_CYCLES = 8;
     localparam int FINISH_CYCLES = 4;
 
+    // The bands are compared at this DAC code, so the band chosen is the
+    // highest one whose code BAND_TRIAL lies below the tone. It places the
+    // band switch inside each overlap and follows the tuning law.
+    localparam logic [5:0] BAND_TRIAL = 6'd2;
+
     typedef enum logic [2:0] {
         IDLE,
         SETTLE,
@@ -26,7 +31,15 @@ module hopin_fsm (
         FINISH
     } state_t;
 
+    typedef enum logic [1:0] {
+        BAND_DIRECT,
+        BAND_SWAPPED,
+        SEARCH_SWAPPED,
+        SEARCH_DIRECT
+    } phase_t;
+
     state_t state;
+    phase_t phase;
 
     // reset release synchroniser
     logic reset_meta, reset_n;
@@ -83,43 +96,52 @@ module hopin_fsm (
     // search datapath
     logic [4:0] count;
     logic [2:0] bit_index;
-    logic       second;
     logic       request;
     logic [7:0] trial;
-    logic [7:0] first_result;
+    logic [1:0] first_band;
+    logic [1:0] band;
+    logic [1:0] lower_band;
+    logic [5:0] first_result;
     logic [2:0] samples;
     logic [2:0] votes;
     logic       vote;
     logic       keep;
     logic [7:0] kept;
-    logic [8:0] sum;
+    logic       last_bit;
+    logic [6:0] sum;
     logic       no_tone;
 
-    // A tie of the last four samples reads as pd = 0. The second search reads
-    // pd inverted, so a tie leans the two results opposite ways and the mean
-    // keeps no bias from it.
+    // A tie of the last four samples reads as pd = 0. The swapped orientation
+    // reads pd inverted, so a tie leans the two results opposite ways and the
+    // mean keeps no bias from it.
     assign votes = 3'(samples[0]) + 3'(samples[1]) + 3'(samples[2]) + 3'(pd_sync);
     assign vote = (votes >= 3'd3);
-    assign keep = second ? ~vote : vote;
+    assign keep = swap ? ~vote : vote;
     assign kept = keep ? trial : (trial & ~(8'd1 << bit_index));
+    assign lower_band = (kept[7:6] < first_band) ? kept[7:6] : first_band;
+    assign last_bit = (phase == BAND_DIRECT || phase == BAND_SWAPPED) ? (bit_index == 3'd6)
+                                                                       : (bit_index == 3'd0);
 
     // A search that keeps every bit and another that keeps none means that pd
     // never moved, which is the sign of a missing tone. The sum of the two
-    // would land mid range, so the code goes to the end that search A reached.
-    assign no_tone = (first_result == 8'hff && kept == 8'h00)
-                   || (first_result == 8'h00 && kept == 8'hff);
+    // would land mid band, so the code goes to the end that the first search
+    // reached.
+    assign no_tone = (first_result == 6'h3f && kept[5:0] == 6'h00)
+                   || (first_result == 6'h00 && kept[5:0] == 6'h3f);
     assign sum = no_tone ? {first_result, first_result[0]}
-                         : 9'(first_result) + 9'(kept) + 9'd1;
+                         : 7'(first_result) + 7'(kept[5:0]) + 7'd1;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state <= IDLE;
+            phase <= BAND_DIRECT;
             count <= 5'd0;
             bit_index <= 3'd0;
-            second <= 1'b0;
             request <= 1'b0;
             trial <= 8'd0;
-            first_result <= 8'd0;
+            first_band <= 2'd0;
+            band <= 2'd0;
+            first_result <= 6'd0;
             samples <= 3'd0;
             code <= 8'd0;
             half <= 1'b0;
@@ -137,7 +159,10 @@ module hopin_fsm (
                         lim_en <= 1'b1;
                         swap <= 1'b0;
                         half <= 1'b0;
-                        second <= 1'b0;
+                        phase <= BAND_DIRECT;
+                        bit_index <= 3'd7;
+                        trial <= {2'b10, BAND_TRIAL};
+                        code <= {2'b10, BAND_TRIAL};
                         count <= 5'd0;
                         state <= SETTLE;
                     end else if (start_edge) begin
@@ -145,13 +170,11 @@ module hopin_fsm (
                     end
                 end
 
-                // the same wait starts each search, longer before the first
+                // settle, longer after the tone is selected
                 SETTLE: begin
-                    if (count == (second ? 5'(SWAP_CYCLES - 1) : 5'(SETTLE_CYCLES - 1))) begin
+                    if (count == ((phase == BAND_DIRECT) ? 5'(SETTLE_CYCLES - 1)
+                                                          : 5'(SWAP_CYCLES - 1))) begin
                         count <= 5'd0;
-                        bit_index <= 3'd7;
-                        trial <= 8'h80;
-                        code <= 8'h80;
                         state <= TRIAL;
                     end else begin
                         count <= count + 5'd1;
@@ -164,23 +187,53 @@ module hopin_fsm (
                         samples <= {samples[1:0], pd_sync};
                     if (count == 5'(WAIT_CYCLES + SAMPLE_CYCLES - 1)) begin
                         count <= 5'd0;
-                        if (bit_index != 3'd0) begin
+                        if (!last_bit) begin
                             bit_index <= bit_index - 3'd1;
                             trial <= kept | (8'd1 << (bit_index - 3'd1));
                             code <= kept | (8'd1 << (bit_index - 3'd1));
-                        end else if (!second) begin
-                            first_result <= kept;
-                            trial <= kept;
-                            swap <= 1'b1;
-                            second <= 1'b1;
-                            state <= SETTLE;
                         end else begin
-                            code <= sum[8:1];
-                            half <= sum[0];
-                            lim_en <= 1'b0;
-                            tone_sel <= 1'b0;
-                            swap <= 1'b0;
-                            state <= FINISH;
+                            case (phase)
+                                BAND_DIRECT: begin
+                                    first_band <= kept[7:6];
+                                    swap <= 1'b1;
+                                    bit_index <= 3'd7;
+                                    trial <= {2'b10, BAND_TRIAL};
+                                    code <= {2'b10, BAND_TRIAL};
+                                    phase <= BAND_SWAPPED;
+                                    state <= SETTLE;
+                                end
+
+                                // Where the two band choices differ, the tone lies in the
+                                // overlap and the lower band is taken. The swapped search
+                                // runs first, straight after this choice, to save a swap.
+                                BAND_SWAPPED: begin
+                                    band <= lower_band;
+                                    bit_index <= 3'd5;
+                                    trial <= {lower_band, 6'h20};
+                                    code <= {lower_band, 6'h20};
+                                    phase <= SEARCH_SWAPPED;
+                                    state <= SETTLE;
+                                end
+
+                                SEARCH_SWAPPED: begin
+                                    first_result <= kept[5:0];
+                                    swap <= 1'b0;
+                                    bit_index <= 3'd5;
+                                    trial <= {band, 6'h20};
+                                    code <= {band, 6'h20};
+                                    phase <= SEARCH_DIRECT;
+                                    state <= SETTLE;
+                                end
+
+                                SEARCH_DIRECT: begin
+                                    code <= {band, sum[6:1]};
+                                    half <= sum[0];
+                                    lim_en <= 1'b0;
+                                    tone_sel <= 1'b0;
+                                    swap <= 1'b0;
+                                    state <= FINISH;
+                                end
+                            endcase
                         end
                     end else begin
                         count <= count + 5'd1;

@@ -1,0 +1,53 @@
+import math
+
+import pytest
+
+from hopin import response
+from hopin.bench import BenchError
+
+
+def band_law(step):
+    """w0 of a kept value: four bands a factor 1.23 apart, each spanning 1.36 over its DAC code."""
+    band, inner = divmod(step, response.BAND_STEPS)
+    return 12e6 * 1.23 ** band * (1 + 0.36 * inner / (response.BAND_STEPS - 1))
+
+
+def search(monkeypatch, ftone, trial=2):
+    def phase(corner, name, step, tone):
+        return math.log(band_law(step) / tone)
+
+    monkeypatch.setattr(response, "bp_phase", phase)
+    monkeypatch.setattr(response, "band_trial", lambda: trial)
+    return response.phase_search(None, ftone)[0]
+
+
+def test_band_trial_reads_the_rtl(tmp_path):
+    rtl = tmp_path / "fsm.sv"
+    rtl.write_text("module m;\n    localparam logic [5:0] BAND_TRIAL = 6'd7;\nendmodule\n")
+    assert response.band_trial(str(rtl)) == 7
+
+
+def test_band_trial_missing_fails(tmp_path):
+    rtl = tmp_path / "fsm.sv"
+    rtl.write_text("module m;\n    localparam logic [5:0] BAND_START = 6'd7;\nendmodule\n")
+    with pytest.raises(BenchError):
+        response.band_trial(str(rtl))
+
+
+@pytest.mark.parametrize("ftone", [12.5e6, 16e6, 18.2e6, 20e6, 24e6, 27e6])
+def test_search_lands_next_to_the_tone(monkeypatch, ftone):
+    step = search(monkeypatch, ftone)
+    neighbours = [band_law(step - 1), band_law(step), band_law(step + 1)]
+    assert min(abs(math.log(f / ftone)) for f in neighbours) == abs(math.log(band_law(step) / ftone))
+
+
+def test_search_picks_the_band_at_the_trial_code(monkeypatch):
+    # between band 1's trial value and band 2's, so band 1 although band 2 reaches lower
+    ftone = band_law(2 * response.BAND_STEPS + 4) * 0.999
+    step = search(monkeypatch, ftone)
+    assert step // response.BAND_STEPS == 1
+
+
+def test_search_clips_at_the_range_ends(monkeypatch):
+    assert search(monkeypatch, 8e6) == 0
+    assert search(monkeypatch, 40e6) == 4 * response.BAND_STEPS - 1
