@@ -84,7 +84,10 @@ while k < count
   alter vhb dc = $&inverse
   let group = 1
   while group < 4
-    let level = supply*(band < group)
+    let level = 0
+    if band < group
+      let level = supply
+    end
     alter vbc$&group dc = $&level
     let group = group + 1
   end
@@ -144,35 +147,13 @@ while k < count
   echo "gain_60mhz_db_$tag = $&gain_60mhz_db"
   let k = k + 1
 end
+let worst = worst_low
+if worst_high > worst
+  let worst = worst_high
+end
 echo "alpha_pct_low = $&worst_low"
 echo "alpha_pct_high = $&worst_high"
+echo "alpha_pct_worst = $&worst"
 
-* output noise and supply current in band 1 at dac code 32
-let level = 0
-let inverse = supply
-let bit = 0
-while bit < 5
-  alter vc$&bit dc = $&level
-  alter vn$&bit dc = $&inverse
-  let bit = bit + 1
-end
-alter vc5 dc = $&inverse
-alter vn5 dc = $&level
-alter vh dc = $&level
-alter vhb dc = $&inverse
-alter vbc1 dc = $&level
-alter vbc2 dc = $&inverse
-alter vbc3 dc = $&inverse
-delete all
-noise v(sump,sumn) vip dec 20 1meg 60meg
-setplot noise2
-let noise_uvrms = onoise_total*1e6
-echo "noise_uvrms = $&noise_uvrms"
-destroy all
-save i(vdd)
-tran 2n 1.5u
-meas tran idd avg i(vdd) from=1u to=1.5u
-let supply_ua = -idd*1e6
-echo "supply_ua = $&supply_ua"
 .endc
 .end

@@ -90,7 +90,10 @@ while k < 3
     alter vn$&bit dc = $&inverse
     let bit = bit + 1
   end
-  let level = supply*(k = 2)
+  let level = 0
+  if k = 2
+    let level = supply
+  end
   let inverse = supply - level
   alter vh dc = $&level
   alter vhb dc = $&inverse

@@ -85,12 +85,4 @@ xs3bpn b3bpn bc3 vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=
 xs3lpp b3lpp bc3 vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; as s3bpp
 xs3lpn b3lpn bc3 vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; as s3bpp
 
-cw_bpp bpp vss 5f ; wire
-cw_bpn bpn vss 5f ; wire
-cw_lpp lpp vss 5f ; wire
-cw_lpn lpn vss 5f ; wire
-cw_sump sump vss 5f ; wire
-cw_sumn sumn vss 5f ; wire
-cw_vip vip vss 5f ; wire
-cw_vin vin vss 5f ; wire
 .ends biquad

@@ -15,8 +15,4 @@ xdcas ctrl ncas cd vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=
 xdiode cd ctrl vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38 mult={units} m={units} ; density of the load trim devices
 xdump other other vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38 mult={units} m={units} ; matches diode
 
-cw_sa sa vss 2f ; wire
-cw_sb sb vss 2f ; wire
-cw_other other vss 2f ; wire
-cw_cd cd vss 1f ; wire
 .ends cmfb

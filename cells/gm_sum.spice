@@ -22,10 +22,4 @@ xloadn nn nload vss vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58
 xtrimp np ncm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult={units} m={units} ; cm share, one quarter
 xtrimn nn ncm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult={units} m={units} ; matches trimp
 
-cw_sp sp vss 2f ; wire
-cw_sn sn vss 2f ; wire
-cw_dp dp vss 1f ; wire
-cw_dn dn vss 1f ; wire
-cw_np np vss 1f ; wire
-cw_nn nn vss 1f ; wire
 .ends gm_sum

@@ -43,10 +43,4 @@ xncasoff ncasgate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xnpoff np enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum: no current on
 xnnoff nn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as npoff
 
-cw_sp sp vss 2f ; wire
-cw_sn sn vss 2f ; wire
-cw_dp dp vss 1f ; wire
-cw_dn dn vss 1f ; wire
-cw_np np vss 1f ; wire
-cw_nn nn vss 1f ; wire
 .ends gm_tuned
