@@ -51,3 +51,41 @@ pending:
 
 clean:
 	rm -rf build
+
+# drawn biquad core
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/biquad.py build/layout/biquad.gds
+
+# block benches at the crossing corners, outside CI
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_CORNERS := ff_hot_low_supply,ff_hot_passives_high,ss_cold_passives_low,ss_hot
+CROSSING_BENCHES := gm_tuned biquad dac dac_step buffer mux startup tuning bp_load stability
+CROSSING_OUT ?= build/signoff/crossings
+CORES ?= 2
+
+.PHONY: crossings range_end_mismatch
+crossings:
+	signoff validate $(CROSSING_CONFIG)
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+		-j $(CORES) --out $(CROSSING_OUT)
+
+# mismatch calibrations at the range ends, samples 1 to 4 of the fixed seeds
+RANGE_END_SAMPLES ?= 4
+RANGE_END_OUT ?= build/signoff/range_end_mismatch
+
+# a missed row in the first case must not skip the second, so both run before the exit status
+range_end_mismatch: rtl
+	status=0; \
+	signoff sim $(CONFIG) calibrate --corner ss_cold --at ftone=24e6 --samples $(RANGE_END_SAMPLES) \
+		-j $(CORES) --out $(RANGE_END_OUT)/ss_cold_24mhz || status=1; \
+	signoff sim $(CONFIG) calibrate --corner ff_hot --at ftone=16e6 --samples $(RANGE_END_SAMPLES) \
+		-j $(CORES) --out $(RANGE_END_OUT)/ff_hot_16mhz || status=1; \
+	exit $$status
+
+# core budget table, doc/budget.rst, from the schematic at tt
+.PHONY: budget
+budget:
+	signoff sim $(CONFIG) budget --corner tt --samples 0

@@ -99,7 +99,7 @@ while k < count
   let k = k + 1
 end
 
-* steps in w0 inside each band: neighbours directly, else averaged over the span
+* steps in w0 per whole code inside each band, from neighbours or averaged over the span
 let maxstep = 0
 let mono = 1
 let k = 0
@@ -110,7 +110,7 @@ while k < count - 1
     if rise <= 1
       let mono = 0
     end
-    let st = rise^(1/span) - 1
+    let st = rise^(2/span) - 1
     if st > maxstep
       let maxstep = st
     end
@@ -136,12 +136,12 @@ if found = 0
 else
   let tuning_low_mhz = f0[0]/1e6
   let tuning_high_mhz = f0[count-1]/1e6
-  let tuning_max_step_pct = maxstep*100
+  let tuning_code_step_pct = maxstep*100
   let tuning_monotonic = mono
   let tuning_overlap_pct = overlap*100
   echo "tuning_low_mhz = $&tuning_low_mhz"
   echo "tuning_high_mhz = $&tuning_high_mhz"
-  echo "tuning_max_step_pct = $&tuning_max_step_pct"
+  echo "tuning_code_step_pct = $&tuning_code_step_pct"
   echo "tuning_monotonic = $&tuning_monotonic"
   echo "tuning_overlap_pct = $&tuning_overlap_pct"
 end

@@ -280,3 +280,88 @@ FSM image not found in a clean clone
    co-simulator's ports do not match, and it kills an ngspice run that uses no CPU for
    60 s and starts it again, at most twice, reporting each restart. No stall has been
    seen with a readable image.
+
+Bands and tuning law
+--------------------
+
+Bands of switched capacitance in place of switched units
+   The first band plan switched groups of tuned units. A paper check against switched
+   capacitance at bp and lp found the same interferer swings (neither changes Q or the
+   node scaling) and the same tail-current span, less power at 24 MHz (the top band
+   has the least capacitance, so the least gm), exact Q and gm1:gm2 and gmf:gms ratios
+   in every band and q setting, and twelve more devices instead of a second set of unit
+   groups. The loop's noise rises as 1/C, by about 1.3 times in the top band, on a loop
+   share of about 150 uV. The biquad now switches three grounded MIM groups a side at
+   bp and lp through NMOS switches to vss, decoded from code[7:6] by kit gates.
+
+First band ratio too large for the DAC's span
+   With groups sized for a band ratio of 1.23, the ``tuning`` bench at tt showed 11.8 to
+   29.5 MHz but only 10.8% overlap between bands (11.6% at ff_hot), against twice one
+   search's 3-sigma limiter offset. The range had margin to spare at every corner
+   (12.3 MHz at the bottom at ff_hot, 30.9 MHz at the top at ss_cold), so the groups were
+   cut to a ratio of 1.16. The same bench then gave 13.0 to 27.4 MHz and 17.2% overlap
+   at tt.
+
+Band decided too high in the band
+   The FSM first decided the band at DAC code 20. The tone then lands where the next
+   band's code 20 lies, and a search offset has only the space between that point and
+   the top of the lower band. Deciding at code 2 puts the band switch near the bottom
+   of the upper band, so the lower band's whole overlap takes the offsets. Two FSM
+   self-check cases had their expected codes tied to code 20 and were moved to tones
+   that lie clear of any band switch.
+
+Every band the same in the biquad bench
+   The bench set the band gates with ``let level = supply*(band < group)``. In the
+   control language ``<`` redirects input, so every band ran with the same gates and
+   the bench printed one band four times. It now sets each level with an ``if``.
+
+Kept code one half step off at ss_cold
+   The calibration at ss_cold and 20 MHz kept band 3, code 13 with the half step off,
+   0.555% from the tone, while the ``response`` bench's .ac bisection gives code 12 with
+   the half step, 0.11%. The two searches ended at 12 and 13, as two limiter offsets of
+   opposite sign do, and the mean of A and B then errs by up to half a whole code. At
+   ss_cold the law is steepest, and a whole code near the bottom of band 3 moves w0 by
+   about 0.88%. The ``tuning_step`` row now holds the step per whole code, which bounds
+   that error, instead of the step per half step. The law is not changed yet.
+
+DAC settling at the tune node at ff_hot
+   The ``dac_step`` bench now times the itune node, which the tails follow, as well as
+   the DAC's own current. The current settles within 50 ns at every corner, but at
+   ff_hot the node takes 161 ns against the 150 ns wait, because the bp and lp
+   common-mode loops are still moving 250 ns after a step and pull the node back
+   through the tails. The same coupling is review case C5.
+
+Operating point at ss_cold
+   Every operating point of the biquad at ss_cold, and at tt with 1.62 V and -40 C,
+   fails gmin and source stepping and falls back to a transient one. The same circuit
+   converges at DC when started from the transient solution as a nodeset, so the
+   solution exists and Newton's method does not reach it from the default start. No
+   single group of nodesets (bias lines, common-mode lines, bp and lp) is enough, and
+   removing any one block does not help. A 1 nS shunt on every node (``rshunt=1e9``)
+   lets the biquad converge alone but not with the bias cell and DAC in the bench, and
+   it moved net alpha by 0.05% at tt, so it was not kept. Still open.
+
+Net alpha over a band
+   The ``biquad`` bench at tt gives net alpha from -1.40% to +3.79% over the ends of the
+   four bands: it rises by 2.5 to 3% from the bottom to the top of each band and falls
+   by about 0.8% from one band to the next at the same DAC code. Three attempts, each
+   measured at the eight band ends at tt on a copy of the bench's deck:
+
+   1. PMOS cascodes of the tuned cell lengthened from 0.35 to 0.5 um: every point falls
+      by about 2.3% (-4.51% to +1.20%), and the rise over a band stays at about 2.5%.
+   2. A poly resistor of about 40 Ohm in series with each fixed grounded MIM: every
+      point rises by 0.6 to 1.7% (+0.04% to +4.46%); at ff_hot the same change moves
+      -3.87% to +3.43% into -2.49% to +4.16%.
+   3. The lead resistors of the floating capacitors cut to a tenth: less than 0.1%
+      change, so the leads are not what sets alpha.
+
+   The spread over a band comes with the tune current, not with w0, so a lead that
+   tracks w0 alone cannot hold it. The rows ``biquad_alpha_low`` and
+   ``biquad_alpha_high`` stay listed.
+
+First drawn core
+   The first drawing of the biquad core was clean in DRC and LVS, but its wiring added
+   770 to 830 fF on bp, about 430 fF on lp and 230 fF on sum, with 126 fF from bpp to
+   bpn and p and n not mirror images, so the extracted notch at tt fell from 20.2 to
+   12.0 MHz. LVS also refused the ideal wire capacitors of the drawn cells, which were
+   removed from their schematics.

@@ -25,12 +25,37 @@ def levels(value, count, vdd):
     return [vdd if (value >> bit) & 1 else 0.0 for bit in range(count)]
 
 
+def negated(stimulus):
+    """The n-side source of a differential stimulus: ac phase turned by 180 degrees, sine negated."""
+    words = stimulus.replace("(", " ( ").replace(")", " ) ").split()
+    result = []
+    index = 0
+    while index < len(words):
+        word = words[index]
+        if word == "ac":
+            if index + 1 >= len(words) or (index + 2 < len(words) and words[index + 2] not in ("sin", "(")):
+                raise BenchError(f"stimulus {stimulus!r}: ac needs a magnitude and no phase")
+            result += ["ac", words[index + 1], "180"]
+            index += 2
+            continue
+        if word == "sin":
+            if words[index + 1:index + 2] != ["("] or len(words) < index + 5:
+                raise BenchError(f"stimulus {stimulus!r}: sin needs an offset and an amplitude")
+            amplitude = float(words[index + 3])
+            result += ["sin(" + words[index + 2], repr(-amplitude)]
+            index += 4
+            continue
+        result.append(word)
+        index += 1
+    return " ".join(result).replace(" )", ")")
+
+
 def analog_deck(corner, code, half, control, analyses, stimulus="dc 0 ac 0.5", q=1):
     """hopin_analog with its controls held by DC levels and the signal pins driven from 50 ohm."""
     vdd = corner.vdd
     bits = levels(code, 8, vdd)
     sources = "\n".join(f"vc{bit} c{bit} 0 {level}" for bit, level in enumerate(bits))
-    negative = stimulus.replace("ac 0.5", "ac 0.5 180").replace("sin(0 0.05", "sin(0 -0.05")
+    negative = negated(stimulus)
     q0, q1 = levels(q, 2, vdd)
     return f"""hopin analog at a fixed code
 {corner.includes(["biquad", "hopin_analog"])}

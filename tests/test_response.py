@@ -51,3 +51,19 @@ def test_search_picks_the_band_at_the_trial_code(monkeypatch):
 def test_search_clips_at_the_range_ends(monkeypatch):
     assert search(monkeypatch, 8e6) == 0
     assert search(monkeypatch, 40e6) == 4 * response.BAND_STEPS - 1
+
+
+@pytest.mark.parametrize("stimulus, expected", [
+    ("dc 0 ac 0.5", "dc 0 ac 0.5 180"),
+    ("dc 0 ac 0.5 sin(0 0.05 5000000.0)", "dc 0 ac 0.5 180 sin(0 -0.05 5000000.0)"),
+    ("dc 0 ac 0.5 sin(0 0.005 5e6)", "dc 0 ac 0.5 180 sin(0 -0.005 5e6)"),
+    ("dc 0 sin(0 -0.1 2e7)", "dc 0 sin(0 0.1 2e7)"),
+])
+def test_negated_stimulus(stimulus, expected):
+    assert response.negated(stimulus) == expected
+
+
+@pytest.mark.parametrize("stimulus", ["dc 0 ac 0.5 90", "dc 0 sin(0)", "dc 0 sin 0 0.05 5e6"])
+def test_negated_stimulus_refuses_what_it_cannot_read(stimulus):
+    with pytest.raises(BenchError):
+        response.negated(stimulus)
