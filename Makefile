@@ -55,9 +55,13 @@ clean:
 # drawn biquad core
 PYTHON_EXE ?= python3
 
-.PHONY: layout
+.PHONY: layout layout_png
 layout:
 	$(PYTHON_EXE) layout/biquad.py build/layout/biquad.gds
+
+# picture of the drawn core in the documents
+layout_png:
+	$(PYTHON_EXE) layout/biquad.py build/layout/biquad.gds --png doc/layout.png
 
 # block benches at the crossing corners, outside CI
 CROSSING_CONFIG := benches/crossings.toml

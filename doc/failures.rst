@@ -365,3 +365,20 @@ First drawn core
    bpn and p and n not mirror images, so the extracted notch at tt fell from 20.2 to
    12.0 MHz. LVS also refused the ideal wire capacitors of the drawn cells, which were
    removed from their schematics.
+
+Lead on the grounded capacitors
+   A poly resistor of about 20 Ohm in series with each fixed grounded MIM was meant to
+   centre net alpha at 20 MHz over the corners, since ff_hot, where the tails run at
+   about half the current of tt, was lag-bound at -1.8%. In a whole sign-off run in the
+   working tree, the live rejection at 20 MHz rose only from 33.1 to 33.9 dB at ff_hot
+   and fell from 42.7 to 35.9 dB at tt, where the .ac depth fell to 39.6 dB. The
+   resistors were taken out again. This was the fourth attempt on net alpha.
+
+Tune current from the beta multiplier
+   The DAC's reference is 2.25 times a threshold reference less 1.25 times the beta
+   multiplier, so the tune current is 20% above tt at ss_cold and 43% below it at
+   ff_hot. With the bands in place, a plain copy of the beta multiplier was tried, to
+   keep the tails' overdrive, and so their linearity, the same at every corner. At
+   ff_hot the cell's law then flattened so much that the ``tuning`` bench gave 17.7 to
+   32.2 MHz with 4.5% overlap between bands, against 13.5 to 28.2 MHz and 17.8% with
+   the threshold reference, which was kept.
