@@ -49,16 +49,16 @@ xcaplpb lpb lpp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pf
 * grounded share
 * Most of the capacitance is grounded on purpose: the common-mode loops of bp and lp are coupled
 * through the tails of gm3 and gm4, and only grounded capacitance slows that coupling.
-* A small lead in series centres net alpha at 20 MHz over the corners: without it ff_hot,
-* where the tails run at half the current of tt, was lag-bound at -1.8%.
+* A small lead in series lifts net alpha at ff_hot, where the tails run at about half the
+* current of tt and the cascodes' lag sets the notch depth.
 xcapbpp bpp gbpp sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; 1.17 pf: with the loads, band 3 near 2.1 pf a side
 xcapbpn bpn gbpn sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; as capbpp
 xcaplpp lpp glpp sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; as capbpp
 xcaplpn lpn glpn sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; as capbpp
-xleadgbpp gbpp vss vss sky130_fd_pr__res_high_po w=20 l=1 ; about 20 ohm: +1% of alpha at 20 mhz
-xleadgbpn gbpn vss vss sky130_fd_pr__res_high_po w=20 l=1 ; as leadgbpp
-xleadglpp glpp vss vss sky130_fd_pr__res_high_po w=20 l=1 ; as leadgbpp
-xleadglpn glpn vss vss sky130_fd_pr__res_high_po w=20 l=1 ; as leadgbpp
+xleadgbpp gbpp vss vss sky130_fd_pr__res_high_po w=40 l=1 ; about 10 ohm: 20 ohm cost tt more than it gave ff_hot
+xleadgbpn gbpn vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp
+xleadglpp glpp vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp
+xleadglpn glpn vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp
 
 * band capacitors
 * The band sets C, so Q and the gm1:gm2 and gmf:gms ratios hold by unit count in every band, and
