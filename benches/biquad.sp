@@ -40,6 +40,10 @@ vbc1 bc1 0 {vdd}
 vbc2 bc2 0 {vdd}
 vbc3 bc3 0 {vdd}
 
+* extremes = 1 runs the lowest and highest band ends only, for the extracted core
+.param extremes = 0
+.csparam extremes = {extremes}
+
 vip vip vcm dc 0 ac 0.5
 vin vin vcm dc 0 ac 0.5 180
 
@@ -68,6 +72,10 @@ let gain5 = vector(count)
 let gain60 = vector(count)
 let fm = 0
 let hreflin = 0
+let stride = 1
+if extremes = 1
+  let stride = count - 1
+end
 let k = 0
 while k < count
   let band = floor(k/2)
@@ -114,7 +122,7 @@ while k < count
   let alpha[k] = 100*mag((v(sump)-v(sumn))/(v(vip)-v(vin)))/hreflin
   let sgn[k] = cos(phase((v(sump)-v(sumn))/(v(vip)-v(vin))))
   destroy all
-  let k = k + 1
+  let k = k + stride
 end
 
 let worst_low = 0
@@ -145,7 +153,7 @@ while k < count
   echo "alpha_signed_pct_$tag = $&alpha_signed_pct"
   echo "gain_5mhz_db_$tag = $&gain_5mhz_db"
   echo "gain_60mhz_db_$tag = $&gain_60mhz_db"
-  let k = k + 1
+  let k = k + stride
 end
 let worst = worst_low
 if worst_high > worst
