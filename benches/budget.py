@@ -13,7 +13,8 @@ import numpy as np
 
 from hopin import measure
 from hopin.bench import ROOT, BenchError, Corner, emit, main
-from hopin.response import OUTPUT_LOAD, levels
+from hopin import response
+from hopin.response import levels
 
 # kept codes (code, half step): 20 MHz from a calibrate run, 24 MHz from the response bench's search
 KEPT = {"tt": {20e6: (146, 0), 24e6: (216, 1)}}
@@ -207,43 +208,18 @@ def analog_deck(corner, code, half, saves, analyses, amplitude=0.0, delay=0.0, f
 
     amplitude is the differential peak at the source, before the 50 ohm.
     """
-    vdd = corner.vdd
     groups = supply_groups()
-    sources = "\n".join(f"vc{bit} c{bit} 0 {level}" for bit, level in enumerate(levels(code, 8, vdd)))
+    includes = "\n".join([
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {corner.path('biquad_split.spice')}",
+        f".include {corner.path('hopin_analog_split.spice')}",
+        f".global {' '.join('vdd_' + group for group in groups)}",
+    ])
     ammeters = "\n".join(f"vsup_{group} vdd vdd_{group} 0" for group in groups)
-    return f"""hopin analog at a fixed code, supplies split by block
-.include {corner.header}
-.include {corner.netlist}
-.include {corner.path('biquad_split.spice')}
-.include {corner.path('hopin_analog_split.spice')}
-.global {' '.join('vdd_' + group for group in groups)}
-vdd vdd 0 {vdd}
-{ammeters}
-vss vss 0 0
-ven enable 0 {vdd}
-{sources}
-vhalf half 0 {vdd if half else 0}
-vtone tone_sel 0 0
-vswap swap 0 0
-vlim lim_en 0 0
-vq0 q0 0 {vdd}
-vq1 q1 0 0
-vinp source_p 0 dc 0 ac 0.5 sin(0 {amplitude / 2} {frequency} {delay})
-vinn source_n 0 dc 0 ac 0.5 180 sin(0 {-amplitude / 2} {frequency} {delay})
-rinp source_p in_p 50
-rinn source_n in_n 50
-rtonep tone_p 0 50
-rtonen tone_n 0 50
-xdut in_p in_n tone_p tone_n out_p out_n enable c0 c1 c2 c3 c4 c5 c6 c7 half tone_sel swap lim_en
-+ q0 q1 pd vdd vss hopin_analog
-{OUTPUT_LOAD}
-.control
-set num_threads=1
-{"save " + saves if saves else ""}
-{analyses}
-.endc
-.end
-"""
+    stimulus = f"dc 0 ac 0.5 sin(0 {amplitude / 2} {frequency} {delay})"
+    return response.analog_deck(corner, code, half, "save " + saves if saves else "", analyses,
+                                stimulus=stimulus, includes=includes, supplies=ammeters)
 
 
 def cell_deck(corner, code, half, analyses):

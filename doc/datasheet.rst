@@ -3,7 +3,7 @@ HOPIN datasheet
 
 HOPIN is a fully differential second-order Gm-C notch filter for SKY130 with an on-chip
 calibration that locks the notch to a reference tone between 16 and 24 MHz. The filter is
-a two-integrator loop (gm1 to gm4 with 2 pF per side at bp and lp) with a feedforward
+a two-integrator loop (gm1 to gm4 with about 2 pF per side at bp and lp) with a feedforward
 summer (gmf and gms into a poly load on the sum node), so that
 
     H(s) = (s^2 + alpha w0/Q s + w0^2) / (s^2 + w0/Q s + w0^2),
@@ -12,27 +12,50 @@ summer (gmf and gms into a poly load on the sum node), so that
 alpha is the residual of the summer's cancellation and is zero by design. Near w0 the
 depth is sqrt((2eQ)^2 + alpha^2) for a fractional frequency error e.
 
-Every tuned transconductor takes its tail current from a three-stage binary-weighted
-current-steering DAC, whose output goes as the cube of (b + n + h/2) with b = 258. The
-degenerated cells give gm roughly as the 0.35 power of their tail current, so gm and w0
-follow the code n and the half step h nearly linearly. The DAC's reference falls with
-the process corner (it is a threshold-over-resistor current less part of the
-beta-multiplier current), which keeps the 16 to 24 MHz range inside the code range at
-every corner. The phase of bp against vi
-crosses zero at w0 for every Q, and the calibration locks that crossing.
+The tuning code has two parts. ``code[7:6]`` selects one of four bands, each a set of
+grounded MIM groups at bp and lp switched to vss by NMOS switches, so that C steps by
+about 1.16 from band to band while Q and the summer's ratio stay exact by unit count.
+``code[5:0]`` and the half step drive a single-stage binary-weighted current-steering
+DAC, I = Iu (b + n + h/2) with b = 25 and units of 4 um2, which sets the tail current of
+every tuned transconductor. The degenerated cells give gm roughly as the 0.25 to 0.4
+power of their tail current, so a band spans about 1.35:1 of w0 and neighbouring bands
+overlap by about 17%. The DAC's reference falls with the process corner (a
+threshold-over-resistor current less part of the beta-multiplier current), which
+steepens the cell law at the fast corner. The phase of bp against vi crosses zero at w0
+for every Q, and the calibration locks that crossing.
 
 Operation
 ---------
 
 After ``enable`` rises the bias settles and the FSM waits 256 clock cycles. A rising
 edge of ``cal_start`` (an earlier one is latched) starts a calibration. The FSM selects
-the tone input, enables the limiters, and runs an 8-bit binary search on the code, MSB
-first, keeping a bit when the phase detector reports that bp lags vi. It then swaps the
-limiter inputs, inverts the sense of the detector and searches again. The kept value is
-S = A + B + 1, so that ``code`` = S >> 1 and the half step carries S & 1. Averaging the two
-searches cancels the limiters' offsets and delay mismatch. The limiters are then switched
-off, the signal input is selected and ``cal_done`` rises, 259 clock cycles after the
-accepted ``cal_start``.
+the tone input and enables the limiters. It first chooses the band, deciding
+``code[7:6]`` MSB first at DAC code 2, once in each limiter orientation, and keeps the
+lower of the two bands. Inside that band it runs a 6-bit binary search on ``code[5:0]``
+with the half step off, keeping a bit when the phase detector reports that bp lags vi,
+once with the limiter inputs swapped and the detector's sense inverted (B) and once
+direct (A). The kept value is S = A + B + 1, so that ``code[5:0]`` = S >> 1 and the half
+step carries S & 1. Averaging the two searches cancels the limiters' offsets and delay
+mismatch, and choosing the band first keeps both searches in one band, where the law is
+monotonic. The limiters are then switched off, the signal input is selected and
+``cal_done`` rises, 275 clock cycles after the accepted ``cal_start``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+   * - synchronise, select the tone, enable the limiters, settle
+     - 24
+   * - band choice, direct, then swapped, each 2 decisions of 14 cycles, with 8-cycle
+       settles after the swap and after the band is applied
+     - 72
+   * - search B (swapped), 6 decisions of 6 settle and 8 samples
+     - 84
+   * - swap back, settle, search A (direct)
+     - 92
+   * - apply the kept code, release, cal_done
+     - 3
 
 Pins
 ----
@@ -69,7 +92,7 @@ Pins
      - high from the end of a calibration to the next accepted cal_start or enable low
    * - code[7:0]
      - out
-     - kept tuning code
+     - kept tuning code: band on [7:6], DAC code on [5:0]
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -86,8 +109,8 @@ Blocks
      - beta multiplier on res_high_po with start-up, 10 uA sinks to every block, vcm of
        about 0.5 V
    * - dac
-     - three cascaded 8-bit binary-weighted NMOS current-steering stages, 258 base units
-       and a half unit in each
+     - one 6-bit binary-weighted NMOS current-steering stage of 4 um2 units (about 1.7%
+       matching a unit), 25 base units and a half unit of two units in series
    * - gm_tuned
      - lvt PMOS pair, poly degeneration between split tails, PMOS and NMOS cascodes, a
        quarter of the load under common-mode control. A unit that is switched off has
@@ -100,11 +123,12 @@ Blocks
    * - core_bias
      - the tuning diode, load and cascode replicas, and the summer's bias
    * - biquad
-     - gm1 to gm4, gmf and gms, a poly load on the sum node, three CMFB loops, 2 pF a side
-       at bp and lp (0.1 pF floating in two plate-swapped halves with lead resistors,
-       1.6 pF grounded, for the common-mode loops). gm3 and gm4, which alone set w0, are
-       five units each at twice the degeneration of the others, so that a large
-       interferer moves the notch less
+     - gm1 to gm4, gmf and gms, a poly load on the sum node, three CMFB loops, and at bp
+       and lp 0.1 pF floating in two plate-swapped halves with lead resistors, 1.17 pF
+       grounded behind a 10 Ohm lead, and three switched grounded groups (0.45, 0.39 and
+       0.34 pF) for the bands. gm3 and gm4, which alone set w0, are five units each at
+       twice the degeneration of the others, so that a large interferer moves the notch
+       less. The core is drawn by ``layout/biquad.py``
    * - mux
      - AC coupling of the signal and the tone (with its 16 dB divider), NMOS pass gates
    * - tap, swap, limiter, pd
@@ -119,8 +143,10 @@ Results
 -------
 
 The results table is kept once, in the README, where ``scripts/results.py`` writes it
-from a whole signoff run and names that run. Every figure there comes from the schematic,
-because the core is not drawn yet.
+from a whole signoff run and names that run. Every figure of the models configuration
+comes from the schematic. The drawn core is extracted and simulated only by its own
+configuration (``signoff/biquad.toml``), whose one row is net alpha at the two ends of
+the tuning range.
 
 Plots
 -----
@@ -133,3 +159,8 @@ version come from those two runs of the clean-clone CI run named in the README, 
 .. image:: notch_tt.png
 
 .. image:: calibration_tt.png
+
+``doc/layout.png`` shows the drawn biquad core, written by ``make layout_png`` from the
+GDS that ``make layout`` builds.
+
+.. image:: layout.png

@@ -382,3 +382,24 @@ Tune current from the beta multiplier
    ff_hot the cell's law then flattened so much that the ``tuning`` bench gave 17.7 to
    32.2 MHz with 4.5% overlap between bands, against 13.5 to 28.2 MHz and 17.8% with
    the threshold reference, which was kept.
+
+More linear gm3 and gm4
+   gm3 and gm4 at three times the base degeneration with six units, in place of twice
+   with five, cut the interferer's cost at 20 MHz from about 4 dB to under 1 dB at
+   tt and ff_hot (calibrate bench in a copy of the project). But the extra output
+   conductance on bp and lp raised net alpha at tt, where the .ac depth fell to 33.5 dB
+   and the live rejection to 32.9 dB, while ff_hot rose to 40.3 and 39.9 dB. The overlap
+   between bands fell to 15.0% at tt, and power rose by 0.3 mW. Adding 0.4 um PMOS
+   cascodes to pull alpha back down brought tt to 39.9 and 38.4 dB but ff_hot back to
+   35.2 and 34.3 dB, with 12.3% overlap and the top of band 3 at 25.1 MHz. Neither was
+   kept.
+
+Resistor-loaded summer
+   A summer whose cells each carry a share of a poly load, with no NMOS loads and the
+   common mode set through a single tail, cut the output noise at tt from 467 to 378 uV
+   and the summer's current by a quarter, and it met the passband at ss_cold (-0.25 dB
+   at 5 MHz, -0.02 dB at 60 MHz). Its input pairs are three times wider for gm per
+   current, and in a copy of the project the calibrated notch depth at 20 MHz fell from
+   42.5 to 34.4 dB at tt and from 36.0 to 30.0 dB at ff_hot. The notch rows come first,
+   so it was not taken, and the noise and 60 MHz passband rows stay listed. This is the
+   fourth recorded attempt at the noise row.

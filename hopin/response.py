@@ -50,16 +50,22 @@ def negated(stimulus):
     return " ".join(result).replace(" )", ")")
 
 
-def analog_deck(corner, code, half, control, analyses, stimulus="dc 0 ac 0.5", q=1):
-    """hopin_analog with its controls held by DC levels and the signal pins driven from 50 ohm."""
+def analog_deck(corner, code, half, control, analyses, stimulus="dc 0 ac 0.5", q=1, includes=None, supplies=""):
+    """hopin_analog with its controls held by DC levels and the signal pins driven from 50 ohm.
+
+    includes replaces the usual netlist lines, and supplies adds lines after the supply source.
+    """
     vdd = corner.vdd
     bits = levels(code, 8, vdd)
     sources = "\n".join(f"vc{bit} c{bit} 0 {level}" for bit, level in enumerate(bits))
     negative = negated(stimulus)
     q0, q1 = levels(q, 2, vdd)
+    if includes is None:
+        includes = corner.includes(["biquad", "hopin_analog"])
     return f"""hopin analog at a fixed code
-{corner.includes(["biquad", "hopin_analog"])}
+{includes}
 vdd vdd 0 {vdd}
+{supplies}
 vss vss 0 0
 ven enable 0 {vdd}
 {sources}

@@ -1,6 +1,6 @@
 # HOPIN
 
-HOPIN is a self-calibrating, fully differential second-order Gm-C notch filter for SKY130. It sits in the receive path of a wireline transceiver and removes narrowband ingress at a programmed frequency from 16 to 24 MHz before the ADC. On `cal_start` it locks its notch to a reference tone by phase comparison: a D flip-flop compares the limited filter input with the limited bandpass node, whose phase crosses zero at the notch, and a calibration FSM binary-searches the tuning code twice, with the limiter inputs swapped, and keeps the mean.
+HOPIN is a self-calibrating, fully differential second-order Gm-C notch filter for SKY130. It sits in the receive path of a wireline transceiver and removes narrowband ingress at a programmed frequency from 16 to 24 MHz before the ADC. On `cal_start` it locks its notch to a reference tone by phase comparison: a D flip-flop compares the limited filter input with the limited bandpass node, whose phase crosses zero at the notch. A calibration FSM first chooses one of four capacitor bands (`code[7:6]`) in both limiter orientations, then binary-searches the 6-bit DAC code (`code[5:0]`) inside that band twice, with the limiter inputs swapped, and keeps the mean.
 
 ```
 in_p/n ---[AC]--+                     +---------------------------------------------+
@@ -12,7 +12,8 @@ tone_p/n -[AC, -16 dB]-+              |          ^ gm2        |                 
                                       +-- biquad ---------------------------------- +
                                                   sum --> PMOS followers --> out_p/n
 vi, bp --> taps --[AC]--> swap --> limiter A (D), limiter B (clock) --> DFF --> pd
-pd --> FSM (clk, enable, cal_start) --> code[7:0], half step --> two-stage DAC --> gm tails
+pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp and lp
+                                    --> code[5:0], half step --> 6-bit DAC --> gm tails
 ```
 
 ## Results
@@ -67,7 +68,7 @@ From the clean-clone CI run of 21 December 2026 on commit ff16fd3 (.ci/run, sign
 
 ## Set-up
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus `d_cosim` bridge, Icarus Verilog, Python 3 with NumPy and pytest, and the `signoff` command, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus `d_cosim` bridge, Icarus Verilog, Python 3 with NumPy and pytest, KLayout's Python module (`$PYTHON_EXE`, or the `klayout` package from PyPI), Magic and Netgen, and the `signoff` command, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
 
 Run the main job, a whole-circuit calibration at the typical corner to a 20 MHz tone, which prints the code, the notch error and the depth:
 
@@ -77,7 +78,9 @@ Run the tests, as CI does (measurement code in Python, and the FSM's self-check 
 
     make test
 
-`make bench BENCH=name CORNER=ss_cold` runs any bench at one corner (`FTONE=24e6` sets the tone for `calibrate` and `response`), and `make signoff` runs the whole sign-off. CI (`.ci/run`) installs the Python packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots.
+`make bench BENCH=name CORNER=ss_cold` runs any bench at one corner (`FTONE=24e6` sets the tone for `calibrate` and `response`), and `make signoff` runs the whole sign-off of the models configuration. `make layout` draws the biquad core into `build/layout/biquad.gds` (never committed), which `signoff/biquad.toml` checks with Magic DRC, KLayout DRC and netgen LVS, extracts and simulates. CI (`.ci/run`) installs the Python packages, runs `make test`, builds the layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots, and `make layout_png` the layout picture.
+
+Three targets run outside CI: `make budget` writes the core budget table (`doc/budget.rst`) from a run at tt, `make crossings` runs each block's bench at the crossing corners of `benches/crossings.toml`, and `make range_end_mismatch` runs mismatch calibrations at 24 MHz at ss_cold and 16 MHz at ff_hot. The last two runs are recorded in `doc/crossings.rst`.
 
 ## CPU
 
@@ -117,9 +120,10 @@ From the same clean-clone CI run on commit ff16fd3, whose .ci/run took 168 CPU-m
 | Folder | Content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `biquad`, `hopin_analog` and `hopin` are parents |
+| `layout/` | the klayout.db script that draws the biquad core |
 | `rtl/` | the calibration FSM in SystemVerilog |
 | `benches/` | ngspice decks and the command benches `calibrate` and `response` |
 | `hopin/` | bench plumbing and the measurement code (tone fits, notch search, cycle counts) |
 | `tests/` | tests of the measurement code, and the FSM's Icarus self-check |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | datasheet, design review and failure log |
+| `signoff/` | the sign-off configurations (the models configuration of the whole circuit and the analog configuration of the drawn core), the locked limits and the pending list |
+| `doc/` | datasheet, design review, failure log, core budget table and crossing runs |
