@@ -48,6 +48,7 @@ xlimb lbp lbn outb en enb ib_limb vdd 0 limiter
 
 .control
 set num_threads=1
+option klu
 save bpp bpn vmbpp#branch vmbpn#branch
 let fw = 2 * pi * 20e6
 let loads = vector(3)
@@ -69,7 +70,7 @@ while k < 3
     alter vlimsel dc = 0
     alter vswsel dc = 0
   end
-  tran 0.1n 2u 0 10p
+  tran 0.1n 2u 0 50p
   let vd = v(bpp) - v(bpn)
   let id = (vmbpp#branch - vmbpn#branch) / 2
   let vc = vd * cos(fw * time)

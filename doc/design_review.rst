@@ -188,65 +188,75 @@ stands.
      - serious
      - The interferer may move w0 by at most 0.25% and alpha by at most 0.5%, through node
        scaling of bp and lp with gm1 and gmf of like compression, more linear cells, or
-       both, paid for in the noise budget. gm3 and gm4 alone set w0, so only their
-       compression moves the notch under the interferer, and they now have twice the
-       degeneration and five units instead of four. At tt and 20 MHz the live rejection
-       rose to 39.7 dB against 43.7 dB from .ac. At ff_hot it is 34.5 dB against 36.1 dB,
-       and at 16 MHz at tt 34.3 dB against 41.2 dB, so the case still holds at the low
-       codes. The cost is 0.42 mW at 20 MHz and the top of the range (see C3).
+       both, paid for in the noise budget. gm3 and gm4, which alone set w0, have twice the
+       degeneration and five units. The bands now keep the tail current within the DAC's
+       span of 3.5:1, so the loss at 16 MHz fell to about 1 to 3.4 dB. The core budget
+       table (``doc/budget.rst``, tt, schematic) shows that the interferer still moves w0
+       by 0.44% at 20 MHz, because gm3 and gm4 compress by 0.33 and 0.40% at the node
+       swings, and that neither node scaling nor a more linear gm3 and gm4 closes the noise
+       and power budgets as the cells are now. A more linear gm3 and gm4 (three times the
+       degeneration, six units) cut the loss to under 1 dB but raised net alpha at tt
+       (failure log). The case holds at ff_hot.
      - ``calibrate`` bench, ``rejection_db`` in transient with the live interferer against
        ``depth_db`` from .ac at the same code (rows ``function_typical``, met, and
-       ``function``, listed in ``signoff/pending``). The core budget table that would
-       share the noise between scaling and linearity does not exist yet.
+       ``function``, listed in ``signoff/pending``); the core budget table, made by ``make
+       budget``.
    * - C2
      - Net alpha is 1.4% at code 0 and 2.6% at code 255 at tt, and 10.6% at code 255 at
        ff_hot. The lead resistors sit on the 0.2 pF floating share only, and a fixed
        resistor's lead grows with w0 while the cascode's lag stays about constant.
      - serious
      - A lead on every integrating capacitor, grounded shares included, that tracks 1/gm
-       (case D3). Not done yet. The case holds.
-     - ``biquad`` block bench, ``alpha_pct_code0`` and ``alpha_pct_code255`` at every
-       corner (rows ``biquad_alpha_code0`` and ``biquad_alpha_code255``), and the
-       ``notch_depth`` rows. All are listed in ``signoff/pending``.
+       (case D3). Not built. A fixed 10 Ohm lead on each fixed grounded MIM holds the notch
+       depth at ff_hot. Four attempts are recorded in the failure log. Net alpha rises by
+       2.5 to 3% from the bottom to the top of each band with the tune current, so a lead
+       that tracks w0 alone cannot hold it. The case holds.
+     - ``biquad`` block bench, net alpha at both ends of every band at every corner (rows
+       ``biquad_alpha_low`` and ``biquad_alpha_high``, listed in ``signoff/pending``); the
+       ``notch_depth`` rows (met); the drawn core's row ``alpha_range_ends`` in
+       ``signoff/biquad.toml`` (listed).
    * - C3
      - gm follows the 0.35 power of the tail current, so the tune current spans 6.7:1. The
        top code loses its cascode headroom at ff_hot (-5.9 mV), the power reaches 6.17 mW
        at 24 MHz, and at ss_cold code 255 stops at 23.1 MHz, so a 24 MHz calibration clips
        and errs by 3.6% (``tuning`` and ``calibrate`` benches).
      - serious
-     - The current span is cut by a steeper cell law, by a reference that follows part of
-       the process spread, or by a coarse band of tuned units chosen by the code's top bits
-       (cases D2 and E1 to E5). The top code keeps 50 mV of headroom at every corner. Not
-       done yet. The case holds, and the doubled degeneration of gm3 and gm4 (C1) made it
-       worse at the top: the range is 14.8 to 24.2 MHz at tt, 11.1 to 22.1 MHz at
-       ss_cold and 16.5 to 26.0 MHz at ff_hot, and 7.3 mW are drawn at tt at 24 MHz.
-     - ``tuning`` bench rows (``tuning_low``, ``tuning_high``, ``tuning_step``) at every
-       corner, the ``gm_tuned_headroom``, ``power`` and ``notch_frequency`` rows, and the
-       crossing runs outside CI. All but ``tuning_step`` are listed in
-       ``signoff/pending``, and so are the crossing runs, which are not run yet.
+     - Four bands of switched grounded MIM at bp and lp on ``code[7:6]``, chosen on paper
+       over bands of switched units (failure log, Bands of switched capacitance in place of
+       switched units), and a 6-bit linear DAC on ``code[5:0]`` whose current spans 3.5:1.
+       No calibration at 16, 20 or 24 MHz clips at any corner, and the tuning range keeps
+       7.5% beyond both ends of the tone range at the three sign-off corners, but not at
+       three of the four crossing corners (``doc/crossings.rst``). The top DAC code keeps
+       less than 50 mV of headroom at ss_cold (listed).
+     - ``tuning`` bench rows ``tuning_low``, ``tuning_high`` and ``tuning_overlap`` (met)
+       and ``tuning_step`` (listed), at every corner; the ``notch_frequency`` rows (met);
+       the ``gm_tuned_headroom`` row (listed); the crossing runs of ``make crossings``,
+       recorded in ``doc/crossings.rst``.
    * - C4
      - DAC units of minimum size at tens of nA match to about 18% (one sigma), so the DAC
        is not monotonic under mismatch, and its bench overran 30 minutes at ss_cold and
        ff_hot.
      - serious
-     - Units sized for 2% matching and for speed together, which sets their current, and a
-       DAC bench that runs in minutes at every corner. The bench is done: the transfer
-       sweep and the step test into the biquad are now two decks, and the transfer takes
-       about 3 CPU-minutes at ss_cold. The units are not resized yet, so the mismatch case
-       still holds.
-     - ``dac`` bench, ``dac_monotonic`` (met at every corner, nominal), and ``dac_step``
-       bench, ``dac_settle`` (a step settles to 0.1% in 83 to 88 ns, against the 150 ns
-       wait). Neither has a mismatch run yet.
+     - Units of 4 um2 (W 0.5 um, L 8 um) at 0.53 uA at tt, about 1.7% a unit at one sigma,
+       in one stage of 25 base units, 63 binary units and a half unit of two units in
+       series. The ``dac`` bench runs in under 30 s at every corner. Done.
+     - ``dac`` bench: ``dac_monotonic`` at every corner and ``dac_monotonic_mismatch`` over
+       the 8 samples of the mismatch run (both met); ``dac_step`` bench, ``dac_settle``
+       (listed at ff_hot, where the itune node settles in about 160 ns); the planted fault
+       ``dac_steer_swapped``, caught by ``dac_monotonic``.
    * - C5
      - The bp and lp CM loops are coupled through the gm3 and gm4 tails. The phase margin
        is 38.7 degrees at ss_cold at the top code, and ngspice falls back to a transient
        operating point there (``stability`` bench).
      - serious
      - The loops are decoupled, or each is made strong enough alone, with a true DC
-       operating point at every corner. Not done yet. The case holds.
-     - ``loop_stability`` row (``stability`` bench, every CM and replica loop at both code
-       ends), listed in ``signoff/pending``. The bench does not yet report whether its
-       operating point came from DC or from the transient fallback.
+       operating point at every corner. Not done. The DC operating point at ss_cold was
+       studied (failure log, Operating point at ss_cold) and is still found only by
+       ngspice's transient fallback, which signoff now notes for each bench. With the bands
+       the lp loop is weakest at the top of band 3, where bp and lp carry the least
+       capacitance. The case holds.
+     - ``loop_stability`` row (``stability`` bench, every CM and replica loop at the top of
+       band 3 and the bottom of band 0), listed in ``signoff/pending``.
    * - C6
      - pd decisions jitter by 107 to 155 ps from bp and limiter noise, 0.5 to 0.72% of w0
        for one search after the four-sample vote (``decision_noise`` bench, an estimate
@@ -260,11 +270,11 @@ stands.
      - The stability and gm_tuned benches use tune currents typed in from the DAC bench's
        results, so a change of the DAC leaves them stale.
      - minor
-     - Each bench takes its bias from the DAC and bias cells at the code in question. Not
-       done yet. The ``stability``, ``biquad`` and ``gm_tuned`` benches still take their
-       tune currents as numbers typed into the bench.
-     - The benches themselves. No row or test compares their tune currents with the
-       ``dac`` bench, and the case is not in ``signoff/pending``.
+     - Each bench takes its bias from the DAC and bias cells at the code in question. Done
+       for the stability, biquad and ``gm_tuned`` benches (``hopin/tune.py`` builds the
+       bias cell and DAC for the ``stability`` bench). The ``decision_noise`` bench still
+       sets an ideal tune current to put w0 on its 16 MHz tone, so the case holds there.
+     - The benches themselves. No row compares their tune currents with the ``dac`` bench.
    * - C8
      - One calibrate run takes about 20 CPU-minutes and the clean-clone CI about 80 minutes
        on 8 cores. On a 2-core machine the same CI would overrun its 120-minute limit.
@@ -286,16 +296,22 @@ stands.
        gain is gmf times a poly load, and gmf at a fixed bias does not follow 1/R.
      - serious
      - gmf is made to follow 1/R of the load's own poly, or the load is made a
-       transconductor of the summer's kind. Not done yet. The case holds.
-     - ``passband_5mhz`` and ``passband_60mhz`` rows (``response`` bench) at every
-       corner, listed in ``signoff/pending``.
+       transconductor of the summer's kind. The sum load was raised by 7% to centre the
+       gain over the corners, which meets the 5 MHz row at every corner. A resistor-loaded
+       summer met both rows at ss_cold but cost 5 to 6 dB of notch depth and was not taken
+       (failure log). The case holds at 60 MHz at ss_cold.
+     - ``passband_5mhz`` (met) and ``passband_60mhz`` (listed) rows, ``response`` bench, at
+       every corner.
    * - C10
      - The output noise is 421 uV at tt and 453 uV at ff_hot. The summer and its loads make
        most of it, white over the whole 60 MHz band.
      - serious
      - A quieter summer first, because node scaling for C1 would raise the loop's share
-       (case D1). Not done yet. The case holds.
-     - ``output_noise`` row (``response`` bench), listed in ``signoff/pending``.
+       (case D1). The core budget table puts about 80% of the noise power in the NMOS loads
+       and common-mode devices of the gm cells. A resistor-loaded summer gave 378 uV at tt
+       but cost notch depth (failure log). The case holds.
+     - ``output_noise`` row (``response`` bench), listed in ``signoff/pending``; the core
+       budget table.
    * - C11
      - The calibration lands below the code at which bp's phase crosses zero, by a bias
        common to both searches, so the swap does not remove it. At tt the error grew with
@@ -305,19 +321,17 @@ stands.
        time step alone (185 at a tmax of 1 ns, 186 at 2 ns and 191 at 5 ns).
      - serious
      - The cause was found in the disabled gm_tuned units (the q groups switched off).
-       Their NMOS-side inner nodes np and nn floated on pA of leakage behind a cascode
-       left at the edge of conduction, so .ac and the transient disagreed on bp's phase at
-       20 MHz by about 10 mrad, about 0.5% of w0, which the calibration read as a bias. An
-       off unit now cuts its NMOS cascodes at their gate line and holds np and nn at vss.
-       A run of the biquad alone then gave .ac and transient phases within 0.2 mrad, and
-       at tt and 20 MHz the ``calibrate`` bench's ``notch_error_pct`` fell from 0.385% to
-       0.075%.
-     - ``notch_frequency`` rows (``calibrate`` bench) at 16, 20 and 24 MHz at every
-       corner. Seven of the nine runs err by 0.08 to 0.20%, and the two that clip at a
-       range end are listed (see C3). Two time-step settings were run once at tt and
-       20 MHz: a 1 ns limit kept step 242 with ``trtol`` of 1 and of 2, and a 0.5 ns limit
-       kept step 241, the difference being the trapezoidal rule's warping. That check is
-       not a bench of its own.
+       Their NMOS-side inner nodes np and nn floated on pA of leakage behind a cascode left
+       at the edge of conduction, so .ac and the transient disagreed on bp's phase at 20
+       MHz by about 10 mrad, about 0.5% of w0, which the calibration read as a bias. An off
+       unit now cuts its NMOS cascodes at their gate line and holds np and nn at vss. A run
+       of the biquad alone then gave .ac and transient phases within 0.2 mrad, and at tt
+       and 20 MHz the ``calibrate`` bench's ``notch_error_pct`` fell from 0.385% to 0.075%.
+     - ``notch_frequency`` rows (``calibrate`` bench) at 16, 20 and 24 MHz at every corner,
+       met. Transients at fixed codes around the crossing at tt (outside the benches) show
+       a common offset of about 17 ps in the phase path, bp's edge reading early in both
+       orientations, which the swap does not remove; its share of the error is about 0.1%
+       of w0 against the 0.05% budget.
 
 Review of the revision
 ----------------------
@@ -343,34 +357,34 @@ the plan was changed.
        cell linearity stays under 5 mW.
      - serious
      - Scaling, cell current per gm and summer current are set together in one budget
-       table that closes on paper first. The first cut's summer noise came mostly from its
-       NMOS current-source loads, so a resistor-loaded summer is the starting point. Where
-       rows still conflict, the notch rows come first, then passband and stability, then
-       noise and power. Not done yet. The case holds.
-     - The core budget table, which does not exist yet. The ``output_noise``, ``power``
-       and ``function`` rows, all listed in ``signoff/pending``.
+       table. The table, ``doc/budget.rst`` (``make budget``, tt, schematic), does not
+       close: node scaling to 0.25% of w0 shift gives about 529 uV of noise, and a more
+       linear gm3 and gm4 about 472 uV and 5.6 mW at 24 MHz, as the cells are now. The case
+       holds.
+     - The core budget table (``make budget``); the ``output_noise`` and function rows
+       (listed) and the ``power`` row (met).
    * - D2
      - A reference that moves w0 only with RC leaves the whole 1/(RC) spread (0.80 to
        1.29) to the code. That is 2.6:1 of gm and 15:1 of tail current at the measured
        0.35 power, which the tail cannot carry with headroom. A square-law cell that spans
        it leaves 0.1 V of overdrive at code 0 and compresses by 2.5% at a 50 mV swing.
      - serious
-     - The plan no longer claims that the span shrinks. Of the three answers in C3, the
-       coarse band of tuned units is taken (cases E1 to E5), with the top code keeping
-       50 mV of headroom. The bands are not built yet. The case holds.
-     - ``tuning_low``, ``tuning_high`` and ``tuning_step`` rows (``tuning`` bench) at
-       every corner, and the ``gm_tuned_headroom`` row. All but ``tuning_step`` are listed
-       in ``signoff/pending``.
+     - Of the three answers in C3, a coarse band chosen by the code's top bits is taken,
+       with switched capacitance instead of switched units, so Q and the summer's ratio
+       stay exact and the tail current spans 3.5:1. The top code keeps less than 50 mV of
+       headroom at ss_cold (listed).
+     - ``tuning_low``, ``tuning_high``, ``tuning_overlap`` (met) and ``tuning_step``
+       (listed) rows at every corner; the ``gm_tuned_headroom`` row (listed).
    * - D3
      - A fixed lead grows 2.6 times over the code range while the cascode lag stays near
        28 mrad. Cancelling at mid code leaves about -1.1% of alpha at code 0 and +1.8% at
        code 255, and a fixed lead holds both ends only if the cascode poles sit near 5 GHz.
      - serious
-     - The lead tracks 1/gm, through a triode device biased from the tune current in
-       series with each integrating capacitor, with its tracking error held at both code
-       ends. Not done yet. The case holds.
-     - ``biquad_alpha_code0`` and ``biquad_alpha_code255`` rows (``biquad`` block bench),
-       listed in ``signoff/pending``.
+     - The lead tracks 1/gm, through a triode device biased from the tune current in series
+       with each integrating capacitor, with its tracking error held at both code ends. Not
+       built; only a fixed 10 Ohm lead on the fixed grounded MIM. The case holds.
+     - ``biquad_alpha_low`` and ``biquad_alpha_high`` rows (``biquad`` block bench at both
+       ends of every band), listed in ``signoff/pending``.
    * - D4
      - Inside 300 cycles, averaging the last three decisions of each search over about 10
        tone periods gains only a factor of 2. About 0.25% rms is left after the mean of A
@@ -387,19 +401,19 @@ the plan was changed.
        extracted core or the flow.
      - serious
      - One run at most 6 CPU-minutes, with the hold-off cheap because the limiters are off
-       and the tone is deselected, every bench's CPU counted in the README, and
-       ``.ci/run`` at most 180 CPU-minutes. The ``calibrate`` bench now runs as two
-       transients, as given under C8.
-     - The CPU figures in the README, from the CI run named there. The figures now in the
-       README come from the run before this change to the bench.
+       and the tone is deselected, every bench's CPU counted in the README, and .ci/run at
+       most 180 CPU-minutes. The ``calibrate`` bench runs as two transients, as given under
+       C8.
+     - The CPU figures in the README, from the CI run named there.
 
 Review of the band scheme
 -------------------------
 
 The bands of switched units that answer D2 change the architecture, so they were read
 once more, with the cases worked through a small numerical model of the tuning law and
-the search. The plan was changed after each finding. The bands are not built yet, so no
-case below can be shown on the circuit, and ``signoff/pending`` has no entry for them.
+the search. The plan was changed after each finding. The bands were then built as bands
+of switched capacitance at bp and lp rather than of switched units (C3), which removes
+E2 and E4 in their first form, and the Fix column says where the circuit stands.
 
 .. list-table::
    :header-rows: 1
@@ -418,13 +432,13 @@ case below can be shown on the circuit, and ``signoff/pending`` has no entry for
        reaches 1.4%. The tone range is wider than a band, so every corner has a boundary
        inside 16 to 24 MHz.
      - serious
-     - The band is chosen once, in both limiter orientations, taking the lower band where
-       they disagree. Both searches then run on code[5:0] inside it, in about 276 cycles.
-       Not built yet.
-     - Band-choice cases at each boundary in the FSM's Icarus self-check
-       (``tests/rtl/hopin_fsm_tb.sv``) and later in ``fsm_bench``, once the band scheme
-       exists. The ``notch_frequency`` rows. Model cases at each boundary, once the model
-       listed in ``signoff/pending`` exists. None of these covers the case yet.
+     - The FSM chooses the band once, in both limiter orientations, at DAC code 2, takes
+       the lower band where the two disagree, and runs both searches on ``code[5:0]``
+       inside it, in 275 cycles. Built.
+     - 60 band-boundary cases (three boundaries, five tones, four offsets) and 24 drawn
+       tones in the FSM's Icarus self-check (``tests/rtl/hopin_fsm_tb.sv``, ``make test``);
+       the ``notch_frequency`` rows (met). Model cases at each boundary come with the model
+       listed in ``signoff/pending``.
    * - E2
      - Integer unit counts (3, 4, 5 and 7 at the first cut's scale) give band steps of
        1.33, 1.25 and 1.40, so a DAC span of 1.31 leaves a 7.1% gap at one boundary.
@@ -432,35 +446,40 @@ case below can be shown on the circuit, and ``signoff/pending`` has no entry for
        Gate loading moves a band ratio by 0.9 to 1.6% between Q settings, and group
        mismatch reaches 0.55% of ratio at 3 sigma.
      - serious
-     - One table of integer counts for every band, q setting and scaling ratio is drawn
-       before the DAC is sized. The overlaps are sized from the count spread, the q
-       loading and 3-sigma mismatch, on top of twice the 3-sigma offset, for a band ratio
-       near 1.26 and a DAC span near 1.43. Not built yet.
-     - The ``tuning`` bench at every band boundary and q setting, and the ``dac`` bench.
-       The ``tuning`` bench now runs one q setting with no bands, so neither covers the
-       case yet.
+     - The bands switch capacitance, not units, so there are no fractional counts and no
+       band ratio that moves with q. The band ratios (about 1.16) are set from the
+       ``tuning`` bench, and the overlap from twice one search's 3-sigma offset (row
+       ``tuning_overlap``, at least 15%). Group mismatch of the capacitor groups is not
+       run.
+     - The ``tuning`` bench at the ends and middle carry of every band, at Q = 1 only (rows
+       ``tuning_overlap``, met, and ``tuning_step``, listed); the ``dac`` bench.
    * - E3
      - The 4% end margin is smaller than one search's 3-sigma offset (6.7% with the first
        cut's limiters). At ss_cold and 24 MHz one search clips at code 255 and the kept
        value lands 1.2% low.
      - serious
-     - Each end keeps one search's 3-sigma offset plus a step (about 7.5%), or the
-       limiters see a larger tone. Not built yet. The ``tuning_low`` and ``tuning_high``
-       rows still hold the 4% margin.
-     - The ``range_end_mismatch`` runs, listed in ``signoff/pending`` as not run, and the
-       ``notch_frequency`` rows.
+     - Each end keeps one search's 3-sigma offset plus a step, about 7.5%: the rows
+       ``tuning_low`` (at most 14.8 MHz at the bottom of band 0) and ``tuning_high`` (at
+       least 25.8 MHz at the top of band 3) now hold that margin, and both are met at the
+       three corners of the lock. At three of the four crossing corners the range misses
+       part of 16 to 24 MHz (``doc/crossings.rst``), so the case holds there.
+     - ``tuning_low`` and ``tuning_high`` rows; the crossing runs and the range-end
+       mismatch calibrations (``make crossings`` and ``make range_end_mismatch``, recorded
+       in ``doc/crossings.rst`` and listed in ``signoff/pending``); the ``notch_frequency``
+       rows.
    * - E4
      - Band groups with q groups on top of them double the instance count (about 1,200 MOS
        against 590), and the cost of ngspice follows the instances, so a calibrate run
        would take 5.4 to 8.4 CPU-minutes in the active search alone.
      - serious
-     - Units are grouped by count, never one instance a unit, and the CPU figures are set
-       from a run on the band netlist. Not built yet.
-     - The CPU figures in the README, once a CI run on the band netlist exists.
+     - Units stay grouped by count. The bands add twelve switched capacitor groups and
+       twelve switches, not a second set of unit groups, and the CPU figures come from a
+       run on the band netlist.
+     - The CPU figures in the README, from the CI run named there.
    * - E5
      - Alpha checked only at codes 0 and 255 misses the band ends. Excess phase scales with
        w0, so code 192 (band 3, DAC code 0) carries about 2.2 times the residual of code 0.
      - minor
-     - ``biquad`` rows at the ends of every band. Not built yet.
-     - The ``biquad`` block bench, which now measures alpha at codes 0, 128 and 255 and
-       holds it at codes 0 and 255 only.
+     - The ``biquad`` bench measures net alpha at both ends of every band. Built.
+     - The ``biquad`` block bench, rows ``biquad_alpha_low`` and ``biquad_alpha_high``, at
+       every corner, listed in ``signoff/pending``.

@@ -14,7 +14,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN = "<!-- results: written by scripts/results.py -->"
 END = "<!-- end of results -->"
-# nothing is drawn yet, so every transistor figure is the schematic's
+# the models configuration simulates every block from its schematic, the drawn core included
 SOURCE = "schematic"
 
 
@@ -32,7 +32,7 @@ def rows(table_path):
 
 
 def markdown(header, body, run):
-    lines = [BEGIN, "", f"From {run}. Every figure comes from the schematic (no layout yet).", ""]
+    lines = [BEGIN, "", f"From {run}. Every figure comes from the schematic, because the models configuration simulates the drawn core from its schematic too.", ""]
     lines.append("| " + " | ".join(header + ["Source"]) + " |")
     lines.append("|" + "---|" * (len(header) + 1))
     for cells in body:

@@ -1,0 +1,431 @@
+Crossing corners
+================
+
+The sign-off corners pair slow transistors with the cold end, the low supply and high
+passives (``ss_cold``), and fast transistors with the hot end, the high supply and low
+passives (``ff_hot``). The supply and temperature ranges of the specification and the
+kit's separate transistor and passive corners allow other pairings, and some of them
+move w0, the tuned current and the headroom further than either sign-off corner does. Each
+block's shortest bench is therefore run once at four crossing corners, outside CI, and
+judged by the project rows and the specification's rows of its bench. A fixed-seed mismatch run of the
+whole calibration at the two ends of the tone range is recorded here as well, because
+there the limiter offsets meet the margin at the end codes (design review, case E3).
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply, V
+     - Temperature, C
+     - res and cap
+     - Crossing
+   * - ``ff_hot_low_supply``
+     - ff
+     - 1.62
+     - 85
+     - low
+     - fast and hot at the low supply
+   * - ``ff_hot_passives_high``
+     - ff
+     - 1.98
+     - 85
+     - high
+     - passives against fast transistors
+   * - ``ss_cold_passives_low``
+     - ss
+     - 1.62
+     - -40
+     - low
+     - passives against slow transistors
+   * - ``ss_hot``
+     - ss
+     - 1.62
+     - 85
+     - high
+     - slow at the hot end
+
+Every crossing moves exactly one axis of a sign-off corner, and slow transistors are taken
+at the hot end as well as the cold one, because the tuning law names slow transistors
+with the hot end and the low supply as the far end of the tuning range. Combinations of
+two such moves are not run.
+
+The corners are defined in ``benches/crossings.toml``, which includes the project's
+sign-off configuration and adds only the four corners. They must stay out of
+``signoff/``, where every row would run at them in CI.
+
+Running
+-------
+
+``make crossings`` runs the block benches ``gm_tuned``, ``biquad``, ``dac``,
+``dac_step``, ``buffer``, ``mux``, ``startup``, ``tuning``, ``bp_load`` and the command
+bench ``stability`` at the four corners, without mismatch samples. ``make
+range_end_mismatch`` runs ``calibrate`` with four mismatch samples at ``ss_cold`` with a
+24 MHz tone and at ``ff_hot`` with a 16 MHz tone. signoff adds the nominal run of each
+case, so the target makes ten calibrations. The samples are signoff's fixed seeds 1 to
+4, the same draws as the first four samples of the mismatch rows. Both targets use
+``CORES`` processes (default 2) and write to ``build/signoff/`` unless
+``CROSSING_OUT`` or ``RANGE_END_OUT`` is given. Both exit non-zero when a row is missed,
+and ``range_end_mismatch`` runs both cases before it does.
+
+Every figure below comes from the schematic netlists. No extracted layout is used.
+
+Crossings at 835e509
+--------------------
+
+The run ``crossings-835e509`` was made on commit 835e509 with
+``make crossings CROSSING_OUT=...``, two processes at a time. It took 54 CPU-minutes
+(user and system) and 32 minutes. ``bp_load`` (20 minutes over the four corners),
+``tuning`` and ``stability`` took most of it, and ``tuning`` alone took 10.7 minutes at
+``ss_cold_passives_low``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row (figure)
+     - Limit
+     - ``ff_hot_low_supply``
+     - ``ff_hot_passives_high``
+     - ``ss_cold_passives_low``
+     - ``ss_hot``
+   * - ``stability``
+     - ``loop_stability`` (``phase_margin_deg``)
+     - at least 45 deg
+     - 78.02, met
+     - 80.31, met
+     - 13.32, **missed**
+     - 64.62, met
+   * - ``startup``
+     - ``bias_startup`` (``settle_us``)
+     - at most 5 us
+     - 2.47, met
+     - 3.80, met
+     - 2.30, met
+     - 3.71, met
+   * - ``gm_tuned``
+     - ``gm_tuned_headroom`` (``headroom_mv``)
+     - at least 50 mV
+     - 7.10, **missed**
+     - 11.88, **missed**
+     - -3.64, **missed**
+     - 32.49, **missed**
+   * - ``gm_tuned``
+     - ``gm_tuned_hd3`` (``hd3_dbc``)
+     - at most -50 dBc
+     - -50.31, met
+     - -53.23, met
+     - -52.38, met
+     - -51.28, met
+   * - ``gm_tuned``
+     - ``gm_tuned_compression`` (``compression_pct``)
+     - at least -0.05, at most 0.05 %
+     - -0.0729, **missed**
+     - -0.0376, met
+     - -0.062, **missed**
+     - -0.0663, **missed**
+   * - ``gm_tuned``
+     - ``gm_tuned_gm_go`` (``gm_go_db``)
+     - at least 62 dB
+     - 41.25, **missed**
+     - 37.32, **missed**
+     - 46.87, **missed**
+     - 42.09, **missed**
+   * - ``biquad``
+     - ``biquad_alpha_low`` (``alpha_pct_low``)
+     - at most 0.4 %
+     - 3.15, **missed**
+     - 2.58, **missed**
+     - 2.50, **missed**
+     - 1.70, **missed**
+   * - ``biquad``
+     - ``biquad_alpha_high`` (``alpha_pct_high``)
+     - at most 0.4 %
+     - 3.39, **missed**
+     - 7.83, **missed**
+     - 1.75, **missed**
+     - 4.14, **missed**
+   * - ``buffer``
+     - ``buffer_headroom`` (``headroom_mv``)
+     - at least 50 mV
+     - 285.9, met
+     - 268.8, met
+     - 172.3, met
+     - 368.7, met
+   * - ``dac``
+     - ``dac_monotonic`` (``dac_monotonic``)
+     - at least 1
+     - 1.00, met
+     - 1.00, met
+     - 1.00, met
+     - 1.00, met
+   * - ``dac_step``
+     - ``dac_settle`` (``dac_settle_ns``)
+     - at most 150 ns
+     - 206.7, **missed**
+     - 141.6, met
+     - 75.02, met
+     - 160.9, **missed**
+   * - ``mux``
+     - ``mux_isolation_tone`` (``isolation_tone_60mhz_db``)
+     - at least 60 dB
+     - 138.7, met
+     - 141.1, met
+     - 187.1, met
+     - 143.5, met
+   * - ``mux``
+     - ``mux_isolation_signal`` (``isolation_signal_60mhz_db``)
+     - at least 60 dB
+     - 138.1, met
+     - 140.8, met
+     - 157.7, met
+     - 125.4, met
+   * - ``bp_load``
+     - ``bp_load_change`` (``bp_load_change_ff``)
+     - at least -1.2, at most 1.2 fF
+     - -0.273, met
+     - -0.381, met
+     - -0.128, met
+     - -0.361, met
+   * - ``tuning``
+     - ``tuning_low`` (``tuning_low_mhz``)
+     - at most 14.8 MHz
+     - 11.32, met
+     - 10.46, met
+     - 16.50, **missed**
+     - 8.40, met
+   * - ``tuning``
+     - ``tuning_high`` (``tuning_high_mhz``)
+     - at least 25.8 MHz
+     - 24.92, **missed**
+     - 20.87, **missed**
+     - 41.15, met
+     - 18.73, **missed**
+   * - ``tuning``
+     - ``tuning_overlap`` (``tuning_overlap_pct``)
+     - at least 15 %
+     - 25.11, met
+     - 9.25, **missed**
+     - 41.27, met
+     - 22.87, met
+   * - ``tuning``
+     - ``tuning_step`` (``tuning_code_step_pct``)
+     - at most 0.7 %
+     - 1.50, **missed**
+     - 0.99, **missed**
+     - 1.41, **missed**
+     - 1.41, **missed**
+
+Seven rows hold at every crossing: ``bias_startup``, ``gm_tuned_hd3``,
+``buffer_headroom``, ``dac_monotonic``, the two mux isolation rows and
+``bp_load_change``. The misses are described below by block.
+
+Tuning range
+   The range misses 16 to 24 MHz at three crossings. It is 8.40 to 18.73 MHz at
+   ``ss_hot``, 10.47 to 20.87 MHz at ``ff_hot_passives_high`` and 16.50 to 41.15 MHz at
+   ``ss_cold_passives_low``, so a calibration clips at code 255 above 18.7 and 20.9 MHz
+   at the first two and at code 0 below 16.5 MHz at the third. At
+   ``ff_hot_low_supply`` (11.32 to 24.92 MHz) only the margin above 24 MHz is short. The
+   likely cause is the reference of the tuned current, a threshold over a poly
+   resistor, whose top-code output spans 21.9 uA (``ff_hot_low_supply``) to 65.7 uA
+   (``ss_cold_passives_low``). That current follows 1/R while the integrators follow the MIM corner, so w0 takes the
+   whole 1/(R C) spread of the passives. The threshold term, which offsets slow
+   transistors where they meet high passives, adds to that spread where they meet low
+   passives, and at ``ss_hot`` the threshold falls while the poly resistance rises. w0 at
+   code 0 moves by 1.96:1 across the crossings, and each end needs its margin
+   (14.8 to 25.8 MHz, 1.74:1), so about 3.4:1 of code span would be needed against the
+   2.0 to 2.5:1 that each crossing has.
+
+Band overlap and step
+   ``tuning_overlap`` is 9.2% at ``ff_hot_passives_high`` (band 2 ends at 17.98 MHz and
+   band 3 starts at 16.46 MHz). ``tuning_step`` is 0.99 to 1.50% a whole code at every
+   crossing against 0.7%. At ``ss_cold_passives_low`` the half step on code 63 lowers w0
+   by 3.1%, 3.6% and 4.0% at the top of bands 0, 2 and 3 (``tuning_monotonic`` is 0),
+   although the DAC's own output still rises there. Of the 28 operating points of that
+   run, 22 fell back to ngspice's transient solution, as at ``ss_cold``. In each of the three
+   cases the point at code 63 found its DC solution and the point with the half step fell
+   back, while at the top of band 1, where both found it, w0 rises. The drop is therefore
+   more likely an effect of the fallback than of the circuit, and the tuning figures at
+   that corner are uncertain by about 4%.
+
+Loop stability
+   The least phase margin is 13.3 degrees at ``ss_cold_passives_low``, in the lp
+   common-mode loop at the top code. The bp common-mode loop at the top code has 35.4
+   degrees there, and every loop has at least 58 degrees at the bottom code. The other
+   crossings hold 64.6 to 80.3 degrees. The cause is likely the coupling of the bp and
+   lp common modes through the gm3 and gm4 tails that already limits the margin at
+   ``ss_cold``, made worse by the largest top-code current of the four crossings and by
+   the tuned cells' lost headroom. It has not been traced further. Every operating point
+   of that ``stability`` run fell back to the transient solution as well.
+
+Tuned cell
+   ``gm_tuned_headroom`` is missed at every crossing: -3.6 mV at the top code at
+   ``ss_cold_passives_low``, 7.1 mV at the bottom code at ``ff_hot_low_supply``, and
+   11.9 mV and 32.5 mV at the top code at ``ff_hot_passives_high`` and ``ss_hot``.
+   ``gm_tuned_gm_go`` (37.3 to 46.9 dB) and ``gm_tuned_compression`` (-0.073% at
+   ``ff_hot_low_supply``) are missed as at the sign-off corners.
+
+Biquad
+   Net alpha is 1.70 to 3.15% at the bottom of the bands and 1.75 to 7.83% at the top,
+   against 0.4%. The worst is 7.83% at the top of band 0 at ``ff_hot_passives_high``.
+   Both rows are missed at the sign-off corners as well.
+
+DAC settling
+   A DAC step settles to 0.1% in 206.7 ns at ``ff_hot_low_supply`` and 160.9 ns at
+   ``ss_hot``, against the 150 ns of the FSM's six-cycle wait. Settling time times the
+   unit current is nearly constant (51 to 58 ns uA at the four crossings), so the
+   settling follows the unit current that the reference sets. It is smallest at
+   ``ff_hot_low_supply`` (0.25 uA a unit) and largest at ``ss_cold_passives_low``
+   (0.74 uA).
+
+Range-end mismatch at 835e509
+-----------------------------
+
+The run ``range_end_mismatch-835e509`` was made on commit 835e509 with ``make
+range_end_mismatch RANGE_END_OUT=...``, two calibrations at a time. Its ten calibrations
+took 59 CPU-minutes (user and system) and 38 minutes, 5.4 to 7.9 minutes each on a
+shared machine, against the 6 minutes budgeted for one run. The code is given as band
+and in-band code. Figures in bold are beyond the limit of their row: at least 35 dB of
+depth and of rejection, at most 0.5% of notch error and at most 300 cycles. signoff
+judges the samples by ``notch_depth_mismatch`` alone. The error, rejection and cycles of
+a sample are compared here by hand with the limits of ``notch_frequency``, ``function``
+and ``calibration_time``, whose rows carry no samples. The last column is the net alpha
+implied by the depth and the error at Q = 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Run
+     - Code
+     - Half step
+     - Cycles
+     - Error, %
+     - Depth, dB
+     - Rejection, dB
+     - Implied alpha, %
+   * - ``ss_cold``, 24 MHz
+     - nominal
+     - 3/37
+     - 1
+     - 275
+     - 0.41
+     - 36.8
+     - 38.8
+     - 1.19
+   * - ``ss_cold``, 24 MHz
+     - sample 1
+     - 3/32
+     - 0
+     - 275
+     - 0.06
+     - **33.5**
+     - **32.9**
+     - 2.10
+   * - ``ss_cold``, 24 MHz
+     - sample 2
+     - 3/34
+     - 1
+     - 275
+     - **0.68**
+     - **25.4**
+     - **26.1**
+     - 5.19
+   * - ``ss_cold``, 24 MHz
+     - sample 3
+     - 3/34
+     - 1
+     - 275
+     - 0.37
+     - 41.8
+     - 64.8
+     - 0.33
+   * - ``ss_cold``, 24 MHz
+     - sample 4
+     - 3/35
+     - 1
+     - 275
+     - **0.63**
+     - **34.9**
+     - 38.3
+     - 1.28
+   * - ``ff_hot``, 16 MHz
+     - nominal
+     - 0/21
+     - 0
+     - 275
+     - 0.04
+     - 38.3
+     - **34.9**
+     - 1.21
+   * - ``ff_hot``, 16 MHz
+     - sample 1
+     - 0/14
+     - 0
+     - 275
+     - 0.38
+     - **32.3**
+     - **31.9**
+     - 2.31
+   * - ``ff_hot``, 16 MHz
+     - sample 2
+     - 0/16
+     - 0
+     - 275
+     - 0.16
+     - **27.6**
+     - **27.1**
+     - 4.13
+   * - ``ff_hot``, 16 MHz
+     - sample 3
+     - 0/18
+     - 1
+     - 275
+     - **0.54**
+     - 35.7
+     - 40.8
+     - 1.24
+   * - ``ff_hot``, 16 MHz
+     - sample 4
+     - 0/22
+     - 1
+     - 275
+     - 0.17
+     - 35.7
+     - 35.8
+     - 1.60
+
+In these ten runs neither end clips. Every kept code at ``ss_cold`` and 24 MHz lies in
+band 3 at in-band code 32 to 37 of 63, and every one at ``ff_hot`` and 16 MHz lies in
+band 0 at 14 to 22, so the clipping that case E3 describes does not occur here. The
+error still exceeds 0.5% in three of the eight samples (0.68% and 0.63% at ``ss_cold``
+and 24 MHz, 0.54% at ``ff_hot`` and 16 MHz), and the nominal error at ``ss_cold`` and
+24 MHz is already 0.41%. ``notch_depth_mismatch`` is missed in five samples. The depth
+follows the draw rather than the range end: sample 2 is the worst at both ends, with an
+implied net alpha of 5.2% and 4.1%, while its error is 0.68% and 0.16%. The nominal run
+at ``ff_hot`` and 16 MHz rejects the interferer by 34.9 dB against 35, 3.4 dB less than
+its .ac depth.
+
+The rows ``power`` and ``function_typical`` are held at tt alone, but a run at a named
+corner judges every row there, so their verdicts in this run (7.32 mW at ``ff_hot``)
+do not apply.
+
+Not run
+-------
+
+- ``calibrate``, ``response`` and ``decision_noise`` at the crossings. They are
+  whole-circuit or noise runs, not a block's shortest bench, so the function rows at the
+  crossings are not measured. The tuning ranges above show where a calibration must
+  clip.
+- The sign-off corners at the same commit. Where a row is said above to be missed at the sign-off
+  corners as well, that rests on ``signoff/pending``, whose figures come from an earlier
+  tree.
+- Mismatch at the crossings, including ``dac_monotonic_mismatch``, which
+  ``--samples 0`` leaves out.
+- Crossings that move two axes of a sign-off corner (for example ff at 1.62 V with high
+  passives, or ss at the hot end with low passives).
+- The other two range ends under mismatch (16 MHz at ``ss_cold``, 24 MHz at
+  ``ff_hot``), and more than four samples.

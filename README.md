@@ -20,26 +20,26 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 21 December 2026 on commit ff16fd3 (.ci/run, signoff run signoff/hopin.toml, SIGNOFF OPEN; the later commits change only docs and the wording of one project row in the pending list). Every figure comes from the schematic (no layout yet).
+From the clean-clone CI run of 21 December 2026 on commit fe9ec60 (.ci/run, signoff run signoff/hopin.toml, SIGNOFF OPEN; the later commits change the bp_load bench's time step, docs and the pending list). Every figure comes from the schematic, because the models configuration simulates the drawn core from its schematic too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 36.109 | dB | ff_hot ftone=20000000.0 | 36.109 | 43.697 | met on the schematic | schematic |
-| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 29.362 | dB | tt ftone=20000000.0 sample 5 | 29.362 | 48.367 | missed on the schematic | schematic |
-| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 7.1775 | % | ss_cold ftone=24000000.0 | 0.075793 | 7.1775 | missed on the schematic | schematic |
-| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -2.3055 | dB | ss_cold ftone=20000000.0 | -2.3055 | -0.79057 | missed on the schematic | schematic |
-| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -2.1125 | dB | ss_cold ftone=20000000.0 | -2.1125 | -0.43377 | missed on the schematic | schematic |
-| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -45.905 | dBc | ss_cold ftone=20000000.0 | -52.493 | -45.905 | met on the schematic | schematic |
-| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 468.66 | uV | ff_hot ftone=20000000.0 | 322.13 | 468.66 | missed on the schematic | schematic |
-| cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 259 | cycles | tt ftone=16000000.0 | 259 | 259 | met on the schematic | schematic |
-| supply power, notch at 24 MHz, calibration idle | at most 5 | 7.302 | mW | tt ftone=24000000.0 | 7.302 | 7.302 | missed on the schematic | schematic |
-| notch depth at 20 MHz, stretch goal | at least 45 | 36.109 | dB | ff_hot ftone=20000000.0 | 36.109 | 43.697 | missed on the schematic (stretch) | schematic |
+| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 36.041 | dB | ff_hot ftone=20000000.0 | 36.041 | 54.048 | met on the schematic | schematic |
+| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 26.887 | dB | tt ftone=20000000.0 sample 8 | 26.887 | 39.175 | missed on the schematic | schematic |
+| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 0.47452 | % | tt ftone=24000000.0 | 0.013825 | 0.47452 | met on the schematic | schematic |
+| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.9317 | dB | ss_cold ftone=20000000.0 | -1.9317 | -0.27427 | met on the schematic | schematic |
+| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -2.2344 | dB | ss_cold ftone=20000000.0 | -2.2344 | 0.080348 | missed on the schematic | schematic |
+| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -45.565 | dBc | ss_cold ftone=20000000.0 | -52.378 | -45.565 | met on the schematic | schematic |
+| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 495.67 | uV | ff_hot ftone=20000000.0 | 325.6 | 495.67 | missed on the schematic | schematic |
+| cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 275 | cycles | tt ftone=16000000.0 | 275 | 275 | met on the schematic | schematic |
+| supply power, notch at 24 MHz, calibration idle | at most 5 | 4.848 | mW | tt ftone=24000000.0 | 4.848 | 4.848 | met on the schematic | schematic |
+| notch depth at 20 MHz, stretch goal | at least 45 | 36.041 | dB | ff_hot ftone=20000000.0 | 36.041 | 54.048 | missed on the schematic (stretch) | schematic |
 | IM3 for tones at 5 and 5.5 MHz, model estimate | no limit |  | dBc |  |  |  | not measured (stretch) | schematic |
 | model against transistors, calibrated notch frequency | at most 0.5 |  | % |  |  |  | not measured | schematic |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 39.713 | dB | tt ftone=20000000.0 | 39.713 | 39.713 | met on the schematic | schematic |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 34.49 | dB | ff_hot ftone=20000000.0 | 34.49 | 39.882 | missed on the schematic | schematic |
-| least phase margin of every feedback amplifier loop | at least 45 | 42.831 | deg | ss_cold | 42.831 | 81.735 | missed on the schematic | schematic |
-| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.5944 | us | ss_cold | 2.3716 | 3.5944 | met on the schematic | schematic |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 36.989 | dB | tt ftone=20000000.0 | 36.989 | 36.989 | met on the schematic | schematic |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 33.256 | dB | ff_hot ftone=20000000.0 | 33.256 | 37.44 | missed on the schematic | schematic |
+| least phase margin of every feedback amplifier loop | at least 45 | 27.91 | deg | ss_cold | 27.91 | 82.505 | missed on the schematic | schematic |
+| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.5844 | us | ss_cold | 2.3789 | 3.5844 | met on the schematic | schematic |
 | self-checking bench of the calibration logic around the model | at most 0 |  |  |  |  |  | not measured | schematic |
 | outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured | schematic |
 | routing and DRC violations of the calibration logic | at most 0 |  |  |  |  |  | not measured | schematic |
@@ -47,22 +47,24 @@ From the clean-clone CI run of 21 December 2026 on commit ff16fd3 (.ci/run, sign
 | hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
 | setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
 | hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
-| least V_DS - V_DSAT of a tuned cell's stacked devices, 100 mV of signal | at least 50 | -5.8536 | mV | ff_hot | -5.8536 | 52.345 | missed on the schematic | schematic |
-| HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -48.208 | dBc | ss_cold | -52.36 | -48.208 | missed on the schematic | schematic |
-| gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.10646 | % | ss_cold | -0.10646 | -0.050357 | missed on the schematic | schematic |
-| gm/go of a tuned cell at the top code | at least 62 | 36.862 | dB | ff_hot | 36.862 | 47.393 | missed on the schematic | schematic |
-| net alpha of the biquad at code 0 | at most 0.4 | 2.1399 | % | ff_hot | 0.89179 | 2.1399 | missed on the schematic | schematic |
-| net alpha of the biquad at code 255 | at most 0.4 | 8.1939 | % | ff_hot | 0.50936 | 8.1939 | missed on the schematic | schematic |
-| least V_DS - V_DSAT of the follower stack, 100 mV of signal | at least 50 | 241.34 | mV | ss_cold | 241.34 | 471.74 | met on the schematic | schematic |
+| least V_DS - V_DSAT of a tuned cell's stacked devices, 100 mV of signal | at least 50 | 15.169 | mV | ss_cold | 15.169 | 38.567 | missed on the schematic | schematic |
+| HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -52.515 | dBc | ff_hot | -54.115 | -52.515 | met on the schematic | schematic |
+| gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.056979 | % | ss_cold | -0.056979 | -0.044668 | missed on the schematic | schematic |
+| gm/go of a tuned cell at the top code | at least 62 | 40.968 | dB | ff_hot | 40.968 | 46.365 | missed on the schematic | schematic |
+| net alpha of the biquad at the bottom of every band, the worst band | at most 0.4 | 3.6218 | % | ff_hot | 1.0597 | 3.6218 | missed on the schematic | schematic |
+| net alpha of the biquad at the top of every band with the half step, the worst band | at most 0.4 | 3.9375 | % | tt | 1.8558 | 3.9375 | missed on the schematic | schematic |
+| least V_DS - V_DSAT of the follower stack, 100 mV of signal | at least 50 | 277.22 | mV | ss_cold | 277.22 | 471.74 | met on the schematic | schematic |
 | DAC output rises with every code and half step | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
-| a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 87.84 | ns | ff_hot | 82.573 | 87.84 | met on the schematic | schematic |
+| DAC output rises with every code and half step, in every sample of the mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic |
+| a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 161.36 | ns | ff_hot | 67.716 | 161.36 | missed on the schematic | schematic |
 | deselected tone input at vi, 60 MHz | at least 60 | 139.82 | dB | ff_hot | 139.82 | 187.93 | met on the schematic | schematic |
 | deselected signal input at vi, 60 MHz | at least 60 | 139.43 | dB | ff_hot | 139.43 | 158.52 | met on the schematic | schematic |
 | change of the limiter path's load on bp between calibration and normal operation | at least -1.2, at most 1.2 | -0.25709 | fF | ff_hot | -0.25709 | -0.20495 | met on the schematic | schematic |
-| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.72594 | % | ff_hot | 0.52016 | 0.72594 | missed on the schematic | schematic |
-| notch frequency at code 0, at least 4% below 16 MHz | at most 15.38 | 16.471 | MHz | ff_hot | 11.098 | 16.471 | missed on the schematic | schematic |
-| notch frequency at code 255 with the half step, at least 4% above 24 MHz | at least 24.96 | 22.114 | MHz | ss_cold | 22.114 | 25.951 | missed on the schematic | schematic |
-| largest step of w0 between neighbouring kept values | at most 0.7 | 0.46673 | % | ss_cold | 0.36428 | 0.46673 | met on the schematic | schematic |
+| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.73603 | % | ff_hot | 0.53494 | 0.73603 | missed on the schematic | schematic |
+| notch frequency at the bottom of band 0: one search's 3-sigma offset and a step below 16 MHz | at most 14.8 | 13.549 | MHz | ff_hot | 11.157 | 13.549 | met on the schematic | schematic |
+| notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 27.431 | MHz | tt | 27.431 | 28.736 | met on the schematic | schematic |
+| least overlap of a band's top over the next band's bottom: twice one search's 3-sigma limiter offset | at least 15 | 17.198 | % | tt | 17.198 | 40.2 | met on the schematic | schematic |
+| largest step of w0 per whole code inside a band: the mean of A and B errs by up to half of it | at most 0.7 | 4.3503 | % | ss_cold | 1.1503 | 4.3503 | missed on the schematic | schematic |
 
 <!-- end of results -->
 
@@ -94,24 +96,24 @@ In that run the calibrate runs took 5.4 to 8.0 minutes each, against the 6 budge
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit ff16fd3, whose .ci/run took 168 CPU-minutes (user and system) and 29 minutes on 8 cores.
+From the same clean-clone CI run on commit fe9ec60, whose .ci/run took 182.5 CPU-minutes (user and system) and 38 minutes on 8 cores, with a crossing run of its own sharing the machine.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 0.9 | 1.4 |
-| bp_load | 3 | 5.8 | 16.9 |
-| buffer | 3 | 0.1 | 0.4 |
-| calibrate | 17 | 8.0 | 100.2 |
-| dac | 3 | 4.5 | 7.9 |
-| dac_step | 3 | 0.6 | 1.2 |
-| decision_noise | 3 | 1.0 | 1.9 |
-| gm_tuned | 3 | 0.4 | 1.1 |
+| biquad | 3 | 1.9 | 3.0 |
+| bp_load | 3 | 6.9 | 20.4 |
+| buffer | 3 | 0.2 | 0.4 |
+| calibrate | 17 | 9.4 | 131.5 |
+| dac | 11 | 0.6 | 3.8 |
+| dac_step | 3 | 0.7 | 1.6 |
+| decision_noise | 3 | 1.3 | 2.2 |
+| gm_tuned | 3 | 1.0 | 2.7 |
 | mux | 3 | 0.0 | 0.0 |
-| response | 3 | 6.1 | 12.3 |
-| stability | 3 | 4.9 | 9.4 |
-| startup | 3 | 0.2 | 0.6 |
-| tuning | 3 | 10.9 | 14.7 |
-| all | 53 | | 168.0 |
+| response | 3 | 9.5 | 17.2 |
+| stability | 3 | 9.6 | 15.0 |
+| startup | 3 | 0.4 | 1.0 |
+| tuning | 3 | 12.3 | 16.7 |
+| all | 61 | | 215.6 |
 
 <!-- end of cpu -->
 
