@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 21 December 2026 on commit fe9ec60 (.ci/run, signoff run signoff/hopin.toml, SIGNOFF OPEN; the later commits change the bp_load bench's time step, docs and the pending list). Every figure comes from the schematic, because the models configuration simulates the drawn core from its schematic too.
+From the clean-clone CI run of 21 December 2026 on commit fd9afc8 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the later commits change only the README, the datasheet's plots, the layout picture and the wording of one row of the pending list). Every figure comes from the schematic, because the models configuration simulates the drawn core from its schematic too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ From the clean-clone CI run of 21 December 2026 on commit fe9ec60 (.ci/run, sign
 | a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 161.36 | ns | ff_hot | 67.716 | 161.36 | missed on the schematic | schematic |
 | deselected tone input at vi, 60 MHz | at least 60 | 139.82 | dB | ff_hot | 139.82 | 187.93 | met on the schematic | schematic |
 | deselected signal input at vi, 60 MHz | at least 60 | 139.43 | dB | ff_hot | 139.43 | 158.52 | met on the schematic | schematic |
-| change of the limiter path's load on bp between calibration and normal operation | at least -1.2, at most 1.2 | -0.25709 | fF | ff_hot | -0.25709 | -0.20495 | met on the schematic | schematic |
+| change of the limiter path's load on bp between calibration and normal operation | at least -1.2, at most 1.2 | -0.25711 | fF | ff_hot | -0.25711 | -0.20493 | met on the schematic | schematic |
 | rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.73603 | % | ff_hot | 0.53494 | 0.73603 | missed on the schematic | schematic |
 | notch frequency at the bottom of band 0: one search's 3-sigma offset and a step below 16 MHz | at most 14.8 | 13.549 | MHz | ff_hot | 11.157 | 13.549 | met on the schematic | schematic |
 | notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 27.431 | MHz | tt | 27.431 | 28.736 | met on the schematic | schematic |
@@ -86,34 +86,34 @@ Three targets run outside CI: `make budget` writes the core budget table (`doc/b
 
 ## CPU
 
-One whole-circuit calibration at tt and 20 MHz (`make calibrate`, alone on the machine) takes about 4.3 CPU-minutes (260 s). Its calibration transient resolves the flip-flop's edges with `trtol = 1` and a 1 ns step limit, and it stops when `cal_done` rises. The 200 mVpp interferer and the idle current come from a second, ordinary transient of the analog part at the kept code, and both transients use KLU. The 40 MHz clock pin is driven by a full-swing sine, because the pin feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
+One whole-circuit calibration at tt and 20 MHz (`make calibrate`) took 4.8 minutes in a run made while other simulations shared the machine. Its calibration transient resolves the flip-flop's edges with `trtol = 1` and a 1 ns step limit, and it stops when `cal_done` rises, 275 clock cycles after `cal_start`. The 200 mVpp interferer and the idle current come from a second, ordinary transient of the analog part at the kept code, and both transients use KLU. The 40 MHz clock pin is driven by a full-swing sine, because the pin feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
 
 The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 60 s, as a d_cosim run whose Icarus image could not be opened did, and starts it again, at most twice, reporting each restart in the run's `command.log`. A restarted run's time in the table includes the 60 s.
 
-The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with eight runs side by side on 8 cores, so a run takes longer there than alone.
+The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with up to eight runs side by side on 8 cores, so a run takes longer there than alone, and the column sums to more than the CPU time that the run measured.
 
-In that run the calibrate runs took 5.4 to 8.0 minutes each, against the 6 budgeted for one run. The slowest, at ss_cold and 24 MHz, spent most of its time in the calibration transient and almost 3 minutes in the interferer and .ac decks, because at ss_cold every operating point of the analog part falls back to ngspice's transient solution (the common-mode coupling behind `loop_stability`). That fallback is not fixed yet.
+The calibrate runs are the largest share. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest, and they still take more than the 6 minutes budgeted for one run (listed as `calibrate_cpu`). The first clean-clone CI run on the band netlist (commit fe9ec60) took 182.5 CPU-minutes, above the 180 allowed, mostly because the `bp_load` bench ran its three transients at a 10 ps step limit, 6.7 minutes each. At 50 ps and with KLU it gives the same figures to four digits, and the run named below took 169.9 CPU-minutes. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 30 s) and the `biquad` bench on the extracted core at the two ends of the range (about 4 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit fe9ec60, whose .ci/run took 182.5 CPU-minutes (user and system) and 38 minutes on 8 cores, with a crossing run of its own sharing the machine.
+From the same clean-clone CI run on commit fd9afc8, whose .ci/run took 169.9 CPU-minutes (user and system) and 33 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 1.9 | 3.0 |
-| bp_load | 3 | 6.9 | 20.4 |
-| buffer | 3 | 0.2 | 0.4 |
-| calibrate | 17 | 9.4 | 131.5 |
-| dac | 11 | 0.6 | 3.8 |
-| dac_step | 3 | 0.7 | 1.6 |
-| decision_noise | 3 | 1.3 | 2.2 |
-| gm_tuned | 3 | 1.0 | 2.7 |
+| biquad | 3 | 1.7 | 2.8 |
+| bp_load | 3 | 1.5 | 4.4 |
+| buffer | 3 | 0.1 | 0.4 |
+| calibrate | 17 | 7.9 | 107.1 |
+| dac | 11 | 0.6 | 3.5 |
+| dac_step | 3 | 0.8 | 1.6 |
+| decision_noise | 3 | 1.2 | 2.0 |
+| gm_tuned | 3 | 0.8 | 2.1 |
 | mux | 3 | 0.0 | 0.0 |
-| response | 3 | 9.5 | 17.2 |
-| stability | 3 | 9.6 | 15.0 |
-| startup | 3 | 0.4 | 1.0 |
-| tuning | 3 | 12.3 | 16.7 |
-| all | 61 | | 215.6 |
+| response | 3 | 7.5 | 13.2 |
+| stability | 3 | 7.7 | 12.0 |
+| startup | 3 | 0.2 | 0.5 |
+| tuning | 3 | 10.9 | 14.2 |
+| all | 61 | | 163.7 |
 
 <!-- end of cpu -->
 
