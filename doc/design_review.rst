@@ -190,13 +190,16 @@ stands.
        scaling of bp and lp with gm1 and gmf of like compression, more linear cells, or
        both, paid for in the noise budget. gm3 and gm4, which alone set w0, have twice the
        degeneration and five units. The bands now keep the tail current within the DAC's
-       span of 3.5:1, so the loss at 16 MHz fell to about 1 to 3.4 dB. The core budget
-       table (``doc/budget.rst``, tt, schematic) shows that the interferer still moves w0
-       by 0.44% at 20 MHz, because gm3 and gm4 compress by 0.33 and 0.40% at the node
-       swings, and that neither node scaling nor a more linear gm3 and gm4 closes the noise
-       and power budgets as the cells are now. A more linear gm3 and gm4 (three times the
-       degeneration, six units) cut the loss to under 1 dB but raised net alpha at tt
-       (failure log). The case holds at ff_hot.
+       span of 3.5:1, so the loss at 16 MHz is 1.2 to 3.9 dB (clean-clone CI run on
+       fd9afc8, schematic) against 7 to 10 dB before. At 20 MHz it is 2.8 to 16.6 dB, the
+       most at ss_cold, where the calibration lands closest to the small-signal notch (54.0
+       dB from .ac, 37.4 dB live). The core budget table (``doc/budget.rst``, tt,
+       schematic) shows that the interferer still moves w0 by 0.44% at 20 MHz, because gm3
+       and gm4 compress by 0.33 and 0.40% at the node swings, and that neither node scaling
+       nor a more linear gm3 and gm4 closes the noise and power budgets as the cells are
+       now. A more linear gm3 and gm4 (three times the degeneration, six units) cut the
+       loss to under 1 dB but raised net alpha at tt (failure log). The case holds at
+       ff_hot.
      - ``calibrate`` bench, ``rejection_db`` in transient with the live interferer against
        ``depth_db`` from .ac at the same code (rows ``function_typical``, met, and
        ``function``, listed in ``signoff/pending``); the core budget table, made by ``make
@@ -239,7 +242,7 @@ stands.
      - serious
      - Units of 4 um2 (W 0.5 um, L 8 um) at 0.53 uA at tt, about 1.7% a unit at one sigma,
        in one stage of 25 base units, 63 binary units and a half unit of two units in
-       series. The ``dac`` bench runs in under 30 s at every corner. Done.
+       series. The ``dac`` bench runs in under a minute at every corner. Done.
      - ``dac`` bench: ``dac_monotonic`` at every corner and ``dac_monotonic_mismatch`` over
        the 8 samples of the mismatch run (both met); ``dac_step`` bench, ``dac_settle``
        (listed at ff_hot, where the itune node settles in about 160 ns); the planted fault

@@ -316,13 +316,15 @@ Every band the same in the biquad bench
    the bench printed one band four times. It now sets each level with an ``if``.
 
 Kept code one half step off at ss_cold
-   The calibration at ss_cold and 20 MHz kept band 3, code 13 with the half step off,
-   0.555% from the tone, while the ``response`` bench's .ac bisection gives code 12 with
-   the half step, 0.11%. The two searches ended at 12 and 13, as two limiter offsets of
+   A single calibrate run at ss_cold and 20 MHz, before the lead on the grounded
+   capacitors, kept band 3, code 13 with the half step off, 0.555% from the tone, while
+   the ``response`` bench's .ac bisection gave code 12 with the half step, 0.11%. The two searches ended at 12 and 13, as two limiter offsets of
    opposite sign do, and the mean of A and B then errs by up to half a whole code. At
    ss_cold the law is steepest, and a whole code near the bottom of band 3 moves w0 by
    about 0.88%. The ``tuning_step`` row now holds the step per whole code, which bounds
-   that error, instead of the step per half step. The law is not changed yet.
+   that error, instead of the step per half step. The law is not changed yet. In the
+   clean-clone CI run on fd9afc8 the same case errs by 0.01%, and the largest error of
+   the nine calibrations is 0.47%, at tt and 24 MHz.
 
 DAC settling at the tune node at ff_hot
    The ``dac_step`` bench now times the itune node, which the tails follow, as well as
