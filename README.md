@@ -68,6 +68,8 @@ From the clean-clone CI run of 21 December 2026 on commit fd9afc8 (.ci/run, sign
 
 <!-- end of results -->
 
+The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 192,236 um2, and 6.8 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 2.70% at tt, 0.20% at ss_cold and 1.89% at ff_hot against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.28 MHz at tt, against 13.01 MHz on the schematic.
+
 ## Set-up
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus `d_cosim` bridge, Icarus Verilog, Python 3 with NumPy and pytest, KLayout's Python module (`$PYTHON_EXE`, or the `klayout` package from PyPI), Magic and Netgen, and the `signoff` command, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
