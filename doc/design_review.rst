@@ -282,18 +282,17 @@ stands.
      - One calibrate run takes about 20 CPU-minutes and the clean-clone CI about 80 minutes
        on 8 cores. On a 2-core machine the same CI would overrun its 120-minute limit.
      - serious
-     - A calibrate run of at most 6 CPU-minutes, every bench's CPU counted, and
-       ``.ci/run`` at most 180 CPU-minutes (case D5). The ``calibrate`` bench now runs the
-       calibration as one transient that stops when cal_done rises, and then the 200 mVpp
-       interferer and the idle part as a second transient of the analog part at the kept
-       code. Both transients use KLU. The 40 MHz clock pin is driven by a sine, because it
-       feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half
-       the run.
-     - The CPU figures in the README, from the CI run named there: about 4.3 CPU-minutes
-       for one calibrate run at tt alone, and 168 CPU-minutes for the whole of
-       ``.ci/run``. In that run the calibrate runs took 5.4 to 8.0 minutes each with
-       eight side by side, so the 6-minute budget for one run is still missed at
-       ss_cold (listed as ``calibrate_cpu``).
+     - A calibrate run of at most 6 CPU-minutes, every bench's CPU counted, and ``.ci/run``
+       at most 180 CPU-minutes (case D5). The ``calibrate`` bench runs the calibration as
+       one transient that stops when cal_done rises, and then the 200 mVpp interferer and
+       the idle part as a second transient of the analog part at the kept code. Both
+       transients use KLU. The 40 MHz clock pin is driven by a sine, because it feeds only
+       the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
+       The ``bp_load`` bench runs at a 50 ps step limit with KLU.
+     - The CPU figures in the README, from the clean-clone CI run on 9ad3c62: 156.9 CPU-
+       minutes for the whole of ``.ci/run``, and 4.8 to 7.2 minutes a calibrate run with
+       eight side by side, so the 6-minute budget for one run is still missed at ss_cold
+       and at tt and 24 MHz (listed as ``calibrate_cpu``).
    * - C9
      - The passband is -2.26 dB at 5 MHz and -2.06 dB at 60 MHz at ss_cold. The summer
        gain is gmf times a poly load, and gmf at a fixed bias does not follow 1/R.

@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 21 December 2026 on commit fd9afc8 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the later commits change only the README, the datasheet's plots, the layout picture and the wording of one row of the pending list). Every figure comes from the schematic, because the models configuration simulates the drawn core from its schematic too.
+From the clean-clone CI run of 21 December 2026 on commit 9ad3c62 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the later commit changes only this README, the datasheet's plots, one review row and the wording of one row of the pending list). Every figure comes from the schematic, because the models configuration simulates the drawn core from its schematic too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -94,28 +94,28 @@ The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 
 
 The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with up to eight runs side by side on 8 cores, so a run takes longer there than alone, and the column sums to more than the CPU time that the run measured.
 
-The calibrate runs are the largest share. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest, and they still take more than the 6 minutes budgeted for one run (listed as `calibrate_cpu`). The first clean-clone CI run on the band netlist (commit fe9ec60) took 182.5 CPU-minutes, above the 180 allowed, mostly because the `bp_load` bench ran its three transients at a 10 ps step limit, 6.7 minutes each. At 50 ps and with KLU it gives the same figures to four digits, and the run named below took 169.9 CPU-minutes. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 30 s) and the `biquad` bench on the extracted core at the two ends of the range (about 4 minutes at three corners).
+The calibrate runs are the largest share. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest, and they still take more than the 6 minutes budgeted for one run (listed as `calibrate_cpu`). The first clean-clone CI run on the band netlist (commit fe9ec60) took 182.5 CPU-minutes, above the 180 allowed, mostly because the `bp_load` bench ran its three transients at a 10 ps step limit, 6.7 minutes each. At 50 ps and with KLU it gives the same figures to four digits, and the run named below took 156.9 CPU-minutes. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 30 s) and the `biquad` bench on the extracted core at the two ends of the range (about 4 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit fd9afc8, whose .ci/run took 169.9 CPU-minutes (user and system) and 33 minutes on 8 cores.
+From the same clean-clone CI run on commit 9ad3c62, whose .ci/run took 156.9 CPU-minutes (user and system) and 32 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 1.7 | 2.8 |
-| bp_load | 3 | 1.5 | 4.4 |
-| buffer | 3 | 0.1 | 0.4 |
-| calibrate | 17 | 7.9 | 107.1 |
-| dac | 11 | 0.6 | 3.5 |
+| biquad | 3 | 1.6 | 2.6 |
+| bp_load | 3 | 1.3 | 3.7 |
+| buffer | 3 | 0.1 | 0.3 |
+| calibrate | 17 | 7.2 | 93.3 |
+| dac | 11 | 0.5 | 3.1 |
 | dac_step | 3 | 0.8 | 1.6 |
-| decision_noise | 3 | 1.2 | 2.0 |
-| gm_tuned | 3 | 0.8 | 2.1 |
+| decision_noise | 3 | 1.0 | 1.6 |
+| gm_tuned | 3 | 0.6 | 1.9 |
 | mux | 3 | 0.0 | 0.0 |
-| response | 3 | 7.5 | 13.2 |
-| stability | 3 | 7.7 | 12.0 |
-| startup | 3 | 0.2 | 0.5 |
-| tuning | 3 | 10.9 | 14.2 |
-| all | 61 | | 163.7 |
+| response | 3 | 7.9 | 14.5 |
+| stability | 3 | 8.0 | 12.8 |
+| startup | 3 | 0.3 | 0.7 |
+| tuning | 3 | 11.8 | 15.2 |
+| all | 61 | | 151.3 |
 
 <!-- end of cpu -->
 
