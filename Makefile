@@ -2,19 +2,20 @@ CONFIG := signoff/hopin.toml
 CORNER ?= tt
 FTONE ?= 20e6
 BENCH ?= calibrate
+PYTHON_EXE ?= python3
 
 .PHONY: all calibrate bench rtl test test-python test-rtl signoff pending plots clean
 
 all: calibrate
 
 # whole-circuit calibration at one corner and tone
-calibrate: rtl
+calibrate: rtl extracted
 	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at ftone=$(FTONE) --samples 0
 
 # only the command benches take the tone frequency
 TONE_BENCHES := calibrate response
 
-bench: rtl
+bench: rtl extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 \
 		$(if $(filter $(BENCH),$(TONE_BENCHES)),--at ftone=$(FTONE))
 
@@ -35,11 +36,11 @@ test-rtl: rtl
 	vvp -n build/rtl/hopin_fsm_tb.vvp | tee build/rtl/hopin_fsm_tb.log
 	@tail -n 1 build/rtl/hopin_fsm_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
 
-signoff: rtl
+signoff: rtl extracted
 	signoff run $(CONFIG)
 
 # datasheet plots from one response and one calibrate run at tt, 20 MHz
-plots: rtl
+plots: rtl extracted
 	python3 -m pip install --quiet --no-cache-dir matplotlib
 	signoff sim $(CONFIG) response --corner tt --at ftone=20e6 --samples 0
 	signoff sim $(CONFIG) calibrate --corner tt --at ftone=20e6 --samples 0
@@ -53,11 +54,15 @@ clean:
 	rm -rf build
 
 # drawn biquad core
-PYTHON_EXE ?= python3
-
-.PHONY: layout layout_png
+.PHONY: layout layout_png extracted
 layout:
 	$(PYTHON_EXE) layout/biquad.py build/layout/biquad.gds
+
+# Magic's extraction of the core with its parallel fingers folded, which the models
+# configuration simulates in place of the schematic
+extracted: layout
+	signoff extract signoff/biquad.toml biquad
+	python3 layout/fold.py build/extracted/biquad.spice build/extracted/biquad_folded.spice
 
 # picture of the drawn core in the documents
 layout_png:
@@ -81,7 +86,7 @@ RANGE_END_SAMPLES ?= 4
 RANGE_END_OUT ?= build/signoff/range_end_mismatch
 
 # a missed row in the first case must not skip the second, so both run before the exit status
-range_end_mismatch: rtl
+range_end_mismatch: rtl extracted
 	status=0; \
 	signoff sim $(CONFIG) calibrate --corner ss_cold --at ftone=24e6 --samples $(RANGE_END_SAMPLES) \
 		-j $(CORES) --out $(RANGE_END_OUT)/ss_cold_24mhz || status=1; \

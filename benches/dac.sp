@@ -71,10 +71,9 @@ while k < 64
   let kept[2*k+1] = b[k]
   let k = k + 1
 end
-let half_step = (kept[127] - kept[0])/127
 let mono = 1
 let step_max = 0
-let dnl_max = 0
+let code_step_max = 0
 let k = 0
 while k < 127
   let step = kept[k+1] - kept[k]
@@ -84,16 +83,17 @@ while k < 127
   if step/kept[k] > step_max
     let step_max = step/kept[k]
   end
-  if abs(step/half_step - 1) > dnl_max
-    let dnl_max = abs(step/half_step - 1)
+  if k < 126
+    if (kept[k+2] - kept[k])/kept[k] > code_step_max
+      let code_step_max = (kept[k+2] - kept[k])/kept[k]
+    end
   end
   let k = k + 1
 end
 let dac_monotonic = mono
 let dac_max_step_pct = 100*step_max
-let dac_dnl_half_steps = dnl_max
-let dac_unit_ua = 2e6*half_step
-let dac_base_units = kept[0]/(2*half_step)
+let dac_max_code_step_pct = 100*code_step_max
+let dac_span = kept[127]/kept[0]
 let it_code0_ua = 1e6*a[0]
 let it_code32_ua = 1e6*a[32]
 let it_code63_ua = 1e6*a[63]
@@ -115,10 +115,9 @@ echo "itune_v_max = $&dc1.pin_hi"
 echo "itune_pin_err_pct = $&itune_pin_err_pct"
 echo "supply_code0_ua = $&const.supply_code0_ua"
 echo "supply_code63_ua = $&const.supply_code63_ua"
-echo "dac_unit_ua = $&const.dac_unit_ua"
-echo "dac_base_units = $&const.dac_base_units"
+echo "dac_span = $&const.dac_span"
 echo "dac_max_step_pct = $&const.dac_max_step_pct"
-echo "dac_dnl_half_steps = $&const.dac_dnl_half_steps"
+echo "dac_max_code_step_pct = $&const.dac_max_code_step_pct"
 echo "it_code0_ua = $&const.it_code0_ua"
 echo "it_code32_ua = $&const.it_code32_ua"
 echo "it_code63_ua = $&const.it_code63_ua"

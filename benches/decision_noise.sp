@@ -2,12 +2,6 @@ decision noise: noise at the limiter inputs during calibration, crossing jitter 
 
 vdd vdd 0 {vdd}
 vvss vss 0 0
-vcm vcm 0 0.5
-
-* biquad bias, ideal
-iit itune 0 dc 20u
-icore ibcore 0 dc 10u
-icmfb ibcmfb 0 dc 10u
 vqe1 qe1 0 {vdd}
 vqe1b qe1b 0 0
 vqe2 qe2 0 {vdd}
@@ -15,20 +9,38 @@ vqe2b qe2b 0 0
 vqe4 qe4 0 0
 vqe4b qe4b 0 {vdd}
 
-* path bias sinks, as the bias cell's nmos mirrors
-iref vdd nref 10u
-xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntap ib_tap nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnlima ib_lima nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnlimb ib_limb nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias cell and dac, as in the chip
+ven en 0 {vdd}
+venb enb 0 0
+xbias en enb vcm ib_dac ibcore ibcmfb ib_buf ib_tap ib_lima ib_limb vdd vss bias
+.subckt hold pin vdd
+xd pin pin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends hold
+xhb ib_buf vdd hold
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
+vn0 c0b 0 {vdd}
+vn1 c1b 0 {vdd}
+vn2 c2b 0 {vdd}
+vn3 c3b 0 {vdd}
+vn4 c4b 0 {vdd}
+vn5 c5b 0 {vdd}
+vh h 0 0
+vhb hb 0 {vdd}
+xdac ib_dac c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b h hb itune vdd vss dac
+vbc1 bc1 0 {vdd}
+vbc2 bc2 0 {vdd}
+vbc3 bc3 0 {vdd}
 
 * calibration state: tone selected, limiters on, no swap
 vsel sel 0 {vdd}
 vselb selb 0 0
 vsw sw 0 0
 vswb swb 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
 
 * tone, 1 V differential for the transfer; the real tone is 400 mVpp
 vtp tonep 0 dc 0.5 ac 0.5
@@ -38,7 +50,7 @@ rsn inn 0 50
 
 .include $ROOT/cells/biquad.spice
 xmux inp inn tonep tonen vip vin vcm sel selb vdd vss mux
-xcore vip vin sump sumn bpp bpn itune ibcore ibcmfb vcm qe1 qe1b qe2 qe2b qe4 qe4b vss vdd vdd vdd vss
+xcore vip vin sump sumn bpp bpn itune ibcore ibcmfb vcm qe1 qe1b qe2 qe2b qe4 qe4b bc1 bc2 bc3 vdd vss
 + biquad
 cloadsp sump 0 100f
 cloadsn sumn 0 100f
@@ -53,23 +65,77 @@ let ft = 16e6
 let tone_pk = 0.2
 let tsample = 25n
 
-* w0 onto the tone in band 1, where the fsm places 16 mhz
-set itv = 20u
+* The FSM's search without noise: the band at DAC code 2, then six bits of
+* the code, each kept while bp lags vi at the tone. Both orientations then
+* agree, so the mean keeps the last code with the half step.
+setplot const
+let supply = @vdd[dc]
+let band = 0
+let code = 0
 let k = 0
-while k < 5
-  alter iit dc = $itv
-  ac dec 400 8meg 40meg
-  let phbp = 180 / pi * phase((v(bpp) - v(bpn)) / (v(vip) - v(vin)))
-  meas ac fz when phbp=0 cross=1
-  let itnew = $itv * (ft / fz) ^ 2
-  let w0_mhz = fz / 1e6
-  set itv = "$&itnew"
-  set w0 = "$&w0_mhz"
-  destroy all
+while k < 9
+  let trial_band = band
+  let trial_code = code
+  let half = 0
+  if k < 2
+    let trial_band = band + 2 ^ (1 - k)
+    let trial_code = 2
+  end
+  if k ge 2
+    let trial_code = code + 2 ^ (7 - k)
+  end
+  if k = 8
+    let trial_code = code
+    let half = 1
+  end
+  let bit = 0
+  while bit < 6
+    let level = supply * (floor(trial_code / 2 ^ bit) - 2 * floor(trial_code / 2 ^ (bit + 1)))
+    let inverse = supply - level
+    alter vc$&bit dc = $&level
+    alter vn$&bit dc = $&inverse
+    let bit = bit + 1
+  end
+  let level = supply * half
+  let inverse = supply - level
+  alter vh dc = $&level
+  alter vhb dc = $&inverse
+  let group = 1
+  while group < 4
+    let level = 0
+    if trial_band < group
+      let level = supply
+    end
+    alter vbc$&group dc = $&level
+    let group = group + 1
+  end
+  if k < 8
+    ac lin 1 $&ft $&ft
+    let phbp = phase((v(bpp) - v(bpn)) / (v(vip) - v(vin)))
+    if phbp < 0 & k < 2
+      let band = trial_band
+    end
+    if phbp < 0 & k ge 2
+      let code = trial_code
+    end
+    destroy all
+  end
   let k = k + 1
 end
-alter iit dc = $itv
-echo "w0_mhz = $w0"
+echo "band = $&band"
+echo "code = $&code"
+
+ac dec 400 8meg 40meg
+let phbp = 180 / pi * phase((v(bpp) - v(bpn)) / (v(vip) - v(vin)))
+let fz = 0
+meas ac fz when phbp=0 cross=1
+if fz = 0
+  echo "no bandpass phase crossing from 8 to 40 mhz"
+  quit 1
+end
+let w0_mhz = fz / 1e6
+echo "w0_mhz = $&w0_mhz"
+destroy all
 
 * tone at each limiter input, and each limiter's gain to its last linear stage
 ac lin 1 16e6 16e6

@@ -7,14 +7,18 @@ phase detector path: taps, swap and both limiters into pd, phase threshold in ea
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-vcm vcm 0 0.5
 
-* bias sinks, as the bias cell's nmos mirrors
-iref vdd nref 10u
-xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntap ib_tap nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnlima ib_lima nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnlimb ib_limb nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias cell, as in the chip
+vbiasen bias_en 0 {vdd}
+vbiasenb bias_enb 0 0
+xbias bias_en bias_enb vcm ib_dac ib_core ib_cmfb ib_buf ib_tap ib_lima ib_limb vdd 0 bias
+.subckt hold pin vdd
+xd pin pin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends hold
+xhd ib_dac vdd hold
+xhc ib_core vdd hold
+xhm ib_cmfb vdd hold
+xhb ib_buf vdd hold
 
 * controls through kit inverters
 vswsel swsel 0 dc 0

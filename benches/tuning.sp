@@ -40,10 +40,13 @@ set num_threads=1
 option reltol=1e-5 vntol=1e-9 abstol=1e-15
 save xdut.bpp xdut.bpn xdut.vip xdut.vin
 
-* kept values as twice the code plus the half step: the ends and the middle carry of each band
+* kept values as twice the code plus the half step: the ends and the middle carry of each band, and in
+* band 0 the first code of every eighth, where the dac's slope changes
+* Only band 0 is sampled at every eighth, because the step in w0 follows the tune current and is largest in the
+* band with the most capacitance.
 setplot const
 let supply = @vdd[dc]
-compose steps values 0 1 2 63 64 126 127 128 129 130 191 192 254 255 256 257 258 319 320 382 383 384 385 386 447 448 510 511
+compose steps values 0 1 2 16 18 32 34 48 50 63 64 66 80 82 96 98 112 114 126 127 128 129 130 191 192 254 255 256 257 258 319 320 382 383 384 385 386 447 448 510 511
 let count = length(steps)
 let f0 = vector(count)*0
 let found = 1

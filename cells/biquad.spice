@@ -20,7 +20,16 @@ xgm2c bpn bpp bpp bpn itune pcas ncas nload cmbp qe4 qe4b vdd vss gm_tuned units
 xgm4 lpn lpp bpp bpn itune pcas ncas nload cmbp vdd vss vdd vss gm_tuned units=5 deg=2
 
 * lowpass integrator
-xgm3 bpp bpn lpp lpn itune pcas ncas nload cmlp vdd vss vdd vss gm_tuned units=5 deg=2 ; as gm4
+xgm3 bpp bpn lpp lpn itune3 pcas ncas nload cmlp vdd vss vdd vss gm_tuned units=5 deg=2 ; as gm4
+
+* lp common-mode damping
+* Through the gm3 and gm4 tails the lp common-mode loop is regenerative at ss_cold. Capacitors from
+* lpp and lpn to gm3's own tail line feed the lp common mode straight to gm3's tails, a local lead
+* for that loop, and cancel for the differential signal. Tied to itune itself they do nothing,
+* so a resistor sets gm3's line apart. They slow the settling of itune after a DAC step.
+xtune3 itune itune3 vss sky130_fd_pr__res_high_po w=0.35 l=8.9 ; about 10 kohm: gm3's tails follow itune within about 10 ns
+xdamplpp lpp itune3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pf: 80 degrees at ss_cold, and w0 1.7 to 2.7% lower
+xdamplpn lpn itune3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; matches damplpp
 
 * summer
 xgmf vip vin sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=13
@@ -29,7 +38,7 @@ xgms bpn bpp sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=13
 * sum load
 * A poly resistor loads the sum node in place of a gm_sum cell: it is quieter, and the gain
 * gmf times R holds over corners because the bias current is constant-gm on the same poly.
-xload sump sumn vss sky130_fd_pr__res_high_po w=2 l=30 ; about 4.3 kohm: gmf times r near 1.2, which centres the passband over corners
+xload sump sumn vss sky130_fd_pr__res_high_po w=2 l=30.5 ; about 4.4 kohm: gmf times r near 1.2, which centres the passband of the drawn core over corners
 
 * common-mode feedback
 xcmfbbp bpp bpn vcm cmbp itune ncas vdd vss cmfb units=2
@@ -51,10 +60,10 @@ xcaplpb lpb lpp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pf
 * through the tails of gm3 and gm4, and only grounded capacitance slows that coupling.
 * A small lead in series lifts net alpha at ff_hot, where the tails run at about half the
 * current of tt and the cascodes' lag sets the notch depth.
-xcapbpp bpp gbpp sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; 1.17 pf: with the loads, band 3 near 2.1 pf a side
-xcapbpn bpn gbpn sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; as capbpp
-xcaplpp lpp glpp sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; as capbpp
-xcaplpn lpn glpn sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9 ; as capbpp
+xcapbpp bpp gbpp sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 ; 0.97 pf: with 0.19 pf of drawn wiring and the loads, band 3 near 2.1 pf a side
+xcapbpn bpn gbpn sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 ; as capbpp
+xcaplpp lpp glpp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pf: lp carries 0.06 pf of wiring and the damping pair
+xcaplpn lpn glpn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; as caplpp
 xleadgbpp gbpp vss vss sky130_fd_pr__res_high_po w=40 l=1 ; about 10 ohm: 20 ohm cost tt more than it gave ff_hot
 xleadgbpn gbpn vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp
 xleadglpp glpp vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp

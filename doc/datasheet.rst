@@ -15,9 +15,12 @@ depth is sqrt((2eQ)^2 + alpha^2) for a fractional frequency error e.
 The tuning code has two parts. ``code[7:6]`` selects one of four bands, each a set of
 grounded MIM groups at bp and lp switched to vss by NMOS switches, so that C steps by
 about 1.16 from band to band while Q and the summer's ratio stay exact by unit count.
-``code[5:0]`` and the half step drive a single-stage binary-weighted current-steering
-DAC, I = Iu (b + n + h/2) with b = 25 and units of 4 um2, which sets the tail current of
-every tuned transconductor. The degenerated cells give gm roughly as the 0.25 to 0.4
+``code[5:0]`` and the half step drive a current-steering DAC whose law is piecewise
+linear in eighths of the code: a base of 137 cells of 4 um2 (about 97 nA at tt), then 2
+cells a code in the first eighth and one cell more a code in each eighth after it, up to
+9, and a half step of half the local slope. The current spans 3.54:1 over the code, and
+the relative step of w0 stays nearly the same from the bottom of a band to its top. The
+DAC sets the tail current of every tuned transconductor. The degenerated cells give gm roughly as the 0.25 to 0.4
 power of their tail current, so a band spans about 1.35:1 of w0 and neighbouring bands
 overlap by about 17%. The DAC's reference falls with the process corner (a
 threshold-over-resistor current less part of the beta-multiplier current), which
@@ -109,8 +112,9 @@ Blocks
      - beta multiplier on res_high_po with start-up, 10 uA sinks to every block, vcm of
        about 0.5 V
    * - dac
-     - one 6-bit binary-weighted NMOS current-steering stage of 4 um2 units (about 1.7%
-       matching a unit), 25 base units and a half unit of two units in series
+     - cascoded NMOS cells of 4 um2 (about 1.7% matching a cell) in groups on the six code
+       bits and the half step, the slope groups of the upper eighths reaching itune through
+       a second switch on c3, c4 or c5; a cascode bias of its own and 0.3 pF at itune
    * - gm_tuned
      - lvt PMOS pair, poly degeneration between split tails, PMOS and NMOS cascodes, a
        quarter of the load under common-mode control. A unit that is switched off has
@@ -143,10 +147,11 @@ Results
 -------
 
 The results table is kept once, in the README, where ``scripts/results.py`` writes it
-from a whole signoff run and names that run. Every figure of the models configuration
-comes from the schematic. The drawn core is extracted and simulated only by its own
-configuration (``signoff/biquad.toml``), whose one row is net alpha at the two ends of
-the tuning range.
+from a whole signoff run and names that run. In the models configuration the biquad core
+is simulated from its extracted layout (Magic's extraction, capacitance only, with the
+parallel fingers of each device folded into one instance), and every other block from
+its schematic. The drawn core's own configuration (``signoff/biquad.toml``) simulates
+Magic's netlist as it is, for its one row, net alpha at the two ends of the tuning range.
 
 Plots
 -----

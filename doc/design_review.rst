@@ -134,17 +134,24 @@ simulation that shows it.
      - Limiter offsets of 2 mV on a 31.5 mV tone skew a search by 6%, beyond the 4% range
        margin, so one search clips at an end code and the mean lands 1.1% off.
      - serious
-     - The limiter offset is down to 0.69 mV (one sigma, was 1.6 mV), about 2.3% of
-       frequency per search. Mismatch runs at 24 MHz at ss_cold and 16 MHz at ff_hot are
-       not run yet.
-     - ``limiter`` bench (offset residual); the mismatch runs are listed in
+     - The limiters are coupled after their first stage, and the offset at the limiter
+       input is 0.32 and 0.46 mV one sigma, 1.7% of w0 a search one sigma and 3.1% at most
+       in 8 samples, with at most 0.037% left in the mean of the two orientations
+       (``path_mismatch`` bench, tt, 20 MHz, schematic). The mismatch calibrations at 24 MHz
+       at ss_cold and 16 MHz at ff_hot were run once on the earlier limiter
+       (``doc/crossings.rst``).
+     - ``path_mismatch`` bench, run outside CI; ``make range_end_mismatch``, listed in
        ``signoff/pending``.
    * - S3
      - Depth, passband and HD3 are required on the extracted core but held only on the
        schematic.
      - serious
-     - The core is not drawn yet.
-     - Listed in ``signoff/pending`` until the layout exists.
+     - The core is drawn by ``layout/biquad.py``. Every bench of the models configuration
+       that instantiates the biquad simulates Magic's extraction of it, with the parallel
+       fingers of each device folded into one instance (``make extracted``). The bias
+       cell, the DAC and the blocks around the core stay schematics.
+     - ``calibrate`` and ``response`` benches on the extracted core, in the CI run named
+       in the README.
    * - S4
      - A -50 dBc cell compresses gm by about 0.95% under the 200 mVpp interferer, so w0
        falls after calibration and the rejection drops below 35 dB.
@@ -226,7 +233,8 @@ stands.
      - serious
      - Four bands of switched grounded MIM at bp and lp on ``code[7:6]``, chosen on paper
        over bands of switched units (failure log, Bands of switched capacitance in place of
-       switched units), and a 6-bit linear DAC on ``code[5:0]`` whose current spans 3.5:1.
+       switched units), and a 6-bit DAC on ``code[5:0]`` whose current spans 3.5:1, piecewise
+       linear in eighths so that the step of w0 per code stays nearly constant.
        No calibration at 16, 20 or 24 MHz clips at any corner, and the tuning range keeps
        7.5% beyond both ends of the tone range at the three sign-off corners, but not at
        three of the four crossing corners (``doc/crossings.rst``). The top DAC code keeps
@@ -240,43 +248,47 @@ stands.
        is not monotonic under mismatch, and its bench overran 30 minutes at ss_cold and
        ff_hot.
      - serious
-     - Units of 4 um2 (W 0.5 um, L 8 um) at 0.53 uA at tt, about 1.7% a unit at one sigma,
-       in one stage of 25 base units, 63 binary units and a half unit of two units in
-       series. The ``dac`` bench runs in under a minute at every corner. Done.
+     - Cells of 4 um2 (W 0.5 um, L 8 um), about 1.7% a cell at one sigma, 137 base cells
+       and slope groups for the law of eighths, each cell cascoded from a bias of its own.
+       The ``dac`` bench runs in a few minutes at every corner. Done.
      - ``dac`` bench: ``dac_monotonic`` at every corner and ``dac_monotonic_mismatch`` over
        the 8 samples of the mismatch run (both met); ``dac_step`` bench, ``dac_settle``
-       (listed at ff_hot, where the itune node settles in about 160 ns); the planted fault
-       ``dac_steer_swapped``, caught by ``dac_monotonic``.
+       (met once 0.3 pF was placed at itune); the planted fault ``dac_steer_swapped``, caught
+       by ``dac_monotonic``.
    * - C5
      - The bp and lp CM loops are coupled through the gm3 and gm4 tails. The phase margin
        is 38.7 degrees at ss_cold at the top code, and ngspice falls back to a transient
        operating point there (``stability`` bench).
      - serious
-     - The loops are decoupled, or each is made strong enough alone, with a true DC
-       operating point at every corner. Not done. The DC operating point at ss_cold was
-       studied (failure log, Operating point at ss_cold) and is still found only by
-       ngspice's transient fallback, which signoff now notes for each bench. With the bands
-       the lp loop is weakest at the top of band 3, where bp and lp carry the least
-       capacitance. The case holds.
+     - Two MIMs of about 0.1 pF from lpp and lpn to a tail line of gm3's own, joined to
+       itune through about 10 kOhm, feed the lp common mode to gm3's tails as a local lead
+       (failure log, lp common-mode loop at ss_cold). The least margin at ss_cold is now
+       60.8 degrees (schematic, ``stability`` bench). The coupling itself is through the
+       tails' output conductance at 0.15 V of V_DS, and the DC operating point at ss_cold
+       is still found only by ngspice's transient fallback after three recorded attempts
+       (failure log, Operating point at ss_cold, three attempts). The damping capacitors
+       slow the itune node after a DAC step. The case holds for the operating point.
      - ``loop_stability`` row (``stability`` bench, every CM and replica loop at the top of
-       band 3 and the bottom of band 0), listed in ``signoff/pending``.
+       band 3 and the bottom of band 0); ``dac_settle`` row (``dac_step`` bench), listed.
    * - C6
      - pd decisions jitter by 107 to 155 ps from bp and limiter noise, 0.5 to 0.72% of w0
        for one search after the four-sample vote (``decision_noise`` bench, an estimate
        from .noise). The plan budgeted no decision noise.
      - serious
-     - The late decisions of each search average pd over more tone periods, and the
-       limiter front end is made quieter or band-limited (case D4). Not done yet. The case
-       holds, as in S1.
+     - The limiter front end is coupled after its first stage with an 8 MHz corner, which
+       blocks its slow noise and offset (failure log, Coupling corner at 8 MHz). One
+       decision now errs by 0.37 to 0.45% rms (schematic), and the biquad's own noise at
+       bp makes about two thirds of it, so the rest needs the late decisions to average pd
+       over about 80 to 100 samples, which the logic does not do yet. The case holds.
      - ``decision_noise`` row (``decision_noise`` bench), listed in ``signoff/pending``.
    * - C7
      - The stability and gm_tuned benches use tune currents typed in from the DAC bench's
        results, so a change of the DAC leaves them stale.
      - minor
      - Each bench takes its bias from the DAC and bias cells at the code in question. Done
-       for the stability, biquad and ``gm_tuned`` benches (``hopin/tune.py`` builds the
-       bias cell and DAC for the ``stability`` bench). The ``decision_noise`` bench still
-       sets an ideal tune current to put w0 on its 16 MHz tone, so the case holds there.
+       for the stability, biquad, ``gm_tuned`` and ``decision_noise`` benches
+       (``hopin/tune.py`` builds the bias cell and DAC for the ``stability`` bench). The
+       ``bp_load`` bench still feeds the taps and limiters from an ideal 10 uA reference.
      - The benches themselves. No row compares their tune currents with the ``dac`` bench.
    * - C8
      - One calibrate run takes about 20 CPU-minutes and the clean-clone CI about 80 minutes

@@ -141,6 +141,102 @@ Open-loop reading of a coupled loop
    loop the opened loop has a right-half-plane pole. The closed-loop common-mode peaking
    is checked alongside the loop gain.
 
+Source of the lp common-mode coupling
+   To find which part of the gm3 and gm4 tails couples the bp and lp common modes, copies
+   of the ``stability`` bench's own lp and bp loop decks were run at ss_cold with those
+   two cells changed, on the schematic. At the top of band 3 the tails of gm3 and gm4
+   sit at V_DS = 0.15 V against V_DSAT = 0.11 V, with 308 uS of output conductance for
+   130 uA (five units, one side). Ideal current sources in place of those tails gave
+   79.7 degrees (lp) and 110.4 degrees (bp), and the operating point converged at DC. An
+   ideal source with the tail's output conductance alone, AC-coupled, gave 43.3 degrees
+   (lp). A buffered tail gate line gave 31.2 degrees, so the coupling through the gate
+   capacitance into itune is small. The resistive coupling through the tails' output
+   conductance, and the capacitance at the source nodes, are the cause.
+
+lp common-mode loop at ss_cold (kept)
+   The ``stability`` bench gave 27.9 degrees at ss_cold, in the lp loop at the top of
+   band 3. Two MIM capacitors of 7 by 7 um (about 0.1 pF) from lpp and lpn to a tail
+   line of gm3's own, which a poly resistor of about 10 kOhm (``res_high_po``, 0.35 by
+   8.9 um) joins to itune, feed the lp common mode to gm3's tails, a local lead for that
+   loop. The two capacitors cancel for the differential signal. The ``stability`` bench
+   at ss_cold then gave 60.8 degrees as the least margin (the sum loop, unchanged), with
+   79.9 degrees in the lp loop and 70.7 degrees in the bp loop at the top of band 3 and
+   no common-mode peaking above 0.11 dB. Without the resistor, the same capacitors on
+   itune itself left 27.7 degrees. The ``biquad`` bench at tt moved every band end down
+   by 1.7 to 2.7% in frequency (27.43 to 26.69 MHz at the top of band 3, 13.01 to 12.79
+   MHz at the bottom of band 0) and the worst net alpha from 3.94 to 3.99%. The
+   ``tuning`` bench at tt gave 12.78 to 26.69 MHz with 17.70% overlap (12.99 to 27.43
+   MHz and 17.20% before). The ``response`` bench at 20 MHz, before and after: at tt a
+   depth of 42.5 and 38.9 dB (the kept code rises from 145 to 149 with the half step,
+   where net alpha is higher), passband -0.41 and -0.43 dB at 5 MHz, 0.03 and -0.01 dB
+   at 60 MHz, noise 467.4 and 470.4 uV, HD3 -52.4 and -52.5 dBc; at ff_hot a depth of
+   36.0 and 39.9 dB, noise 495.7 and 497.0 uV. The core is drawn with the new devices
+   (Magic and KLayout DRC clean, LVS match, 195,693 um2 against 192,236 um2). The
+   ``stability`` bench then gave 60.9 degrees at tt and 84.9 degrees at ff_hot, and 48.3
+   degrees at the crossing corner ss_cold_passives_low (lp loop, top of band 3), where
+   the crossing runs had 13.3. At ss_cold the ``response`` bench gave a depth of 54.0
+   and 48.8 dB, passband -1.93 and -1.96 dB at 5 MHz (limit -2.0) and -2.23 and -2.27 dB
+   at 60 MHz (listed), noise 325.6 and 327.2 uV. All schematic runs.
+
+   The damping capacitors cost DAC settling. The ``dac_step`` bench at ff_hot gave 347 ns at the
+   itune node against 161 ns before: the node now overshoots by about 0.9% of a
+   one-code step from 100 to 200 ns after it and takes about 300 ns to come within
+   0.1%. A copy of the bench's deck gave 351 ns with 20 kOhm in place of 10 kOhm, 299
+   ns with MIMs of 5 by 5 um and 262 ns with 3.5 by 3.5 um and 20 kOhm, so the cost
+   follows the capacitors, not the resistor. The ``stability`` decks gave 55.8 degrees
+   (lp) with 5 by 5 um and 10 kOhm, and 63.8 degrees with 5 by 5 um and 15 kOhm
+   (ss_cold, schematic).
+
+Regenerative lp loop: smaller steps not kept
+   Before the damping capacitors, several cheaper changes were tried on copies of the ``stability``
+   bench's lp and bp decks at ss_cold (schematic). None was kept:
+
+   * a 1 pF capacitor on the cmlp line: 9.3 degrees (lp), and 1 pF on cmbp as well: 6.5;
+   * capacitors from lpp and lpn to the cmlp line: 32.3 degrees with 100 fF each, 39.9
+     with 300 fF and 47.8 with 600 fF, far too much load on lp;
+   * four cmfb units on bp in place of two: 24.9 degrees, and two on lp: 28.2;
+   * sense devices of the bp cmfb twice as wide: 28.4 degrees.
+
+Operating point at ss_cold, three attempts
+   Every operating point of the biquad at ss_cold falls back to a transient one. The
+   regenerative coupling through the gm3 and gm4 tails is the likely cause, since only
+   ideal tails in gm3 and gm4 gave a DC operating point (see above). Three attempts, each at ss_cold with the bench's own decks,
+   schematic:
+
+   1. Every tail and mirror of itune, ib_core and ib_cmfb at W = 20 um in place of 10
+      (L = 0.5 um): the operating point still falls back, and the lp margin was 30.8
+      degrees. The gm3 tail still had 262 uS for 128 uA at V_DS = 0.16 V. The summer's
+      tails were left at W = 10 um in this run, so its sum node sat near vss; neither
+      the bp nor the lp loop passes through it.
+   2. Every device of the itune and ib_cmfb mirrors at L = 1 um, W = 20 or 30 um: at W
+      = 20 both decks fell back and the lp margin fell to 16.6 degrees; at W = 30 the lp
+      deck converged and the bp deck fell back, with 23.3 degrees (lp) and 36.6 (bp). The
+      tail then carries its full ratio of itune (160 against 130 uA) and sits at V_DS =
+      0.12 V.
+   3. The lp damping capacitors (kept for the loop margin): every deck still falls back.
+
+   The tails need more V_DS at ss_cold, which only a lower V_SG of the input pair can
+   give. The row stays open.
+
+Tuned cell headroom at ss_cold, three attempts
+   The ``gm_tuned`` bench gave 15.2 mV at ss_cold (tail, top code), 26.8 mV at ff_hot
+   (nmos cascode, top code) and 38.6 mV at tt (input pair, top code), and at ss_cold
+   also 44.1 mV at the bottom code (nmos load). A copy of the bench's deck gave, with:
+
+   1. every tail and mirror of itune, ib_core and ib_cmfb at W = 20 um: 46.8 mV at the
+      top code and 48.1 mV (load) at the bottom at ss_cold, 52 mV at tt, but the nmos
+      cascode at the top code at ff_hot fell from 27 to 0 mV;
+   2. input pairs, with their copies in the load replica and the cascode bias, at W =
+      18 um: 52.5 mV at the top code at ss_cold but 41.5 mV at the bottom, and gm rose by
+      16% at mid code, which moves the whole tuning law;
+   3. the same at L = 0.5 um: 49.7 mV at the top code and 39.6 mV at the bottom at
+      ss_cold, gm up by 14%, and the excess phase at mid code fell from 19.8 to 6.0
+      mrad, which would undo the lead resistors' cancellation of net alpha.
+
+   The row is set by three different stacks at three corners: the tail at ss_cold, the
+   input pair at tt and the nmos cascode and load at ff_hot, whose two margins add up
+   to only 88 mV at the top code. None was kept, and the row stays open.
+
 Limiters, taps and the calibration FSM
 --------------------------------------
 
@@ -154,7 +250,8 @@ Limiter offset traded against tone amplitude
    Doubling the first and second input pairs (32/2 and 8/1) brought the offset from 1.41
    to 0.69 mV (one sigma, 32 samples of 4 limiters at tt). The larger first pair divides
    the tone on the tap's 1 pF coupling, from 26.4 to 21.2 mV peak at tt, which is still
-   above the 15 mV the limiter needs.
+   above the 15 mV the limiter needs. The front end was later coupled after its first
+   stage (below), which set the offset by the second stage instead.
 
 Phase decisions assumed noiseless
    Devices are silent in an ngspice transient, so every calibration run shows clean
@@ -177,6 +274,87 @@ Stuck phase detector gave a mid code
    With the sense inverted in the second search, a stuck pd gives A = 255 and B = 0, so
    S landed mid range. When one search keeps every bit and the other none, the FSM now
    keeps the end that search A reached. A real tone cannot give that pattern.
+
+Decision noise bench biased from the bias cell
+   The ``decision_noise`` bench set w0 with an ideal tune current and fed the taps and
+   limiters from mirrors of its own. It now takes every bias from the bias cell and the
+   DAC, as the chip does, and places the code as the FSM does without noise: the band at
+   DAC code 2, six bits of the code, then the half step. At 16 MHz that gives band 1,
+   code 6 with the half step at tt (w0 16.06 MHz), band 2, code 4 at ss_cold and band 0,
+   code 20 at ff_hot. ``decision_error_pct`` moved from 0.641% to 0.643% at tt, and is
+   0.550% at ss_cold and 0.705% at ff_hot (schematic runs of the bench, limiter as
+   before).
+
+Limiter noise and the slow share
+   A ``.noise`` breakdown of the same deck at tt put 53% of the noise power at the two
+   limiter inputs in the limiters themselves (the 64 um2 input pairs, and the kT/C of the
+   480 kOhm input bias resistors, which lies below 0.3 MHz), 41% in the biquad's noise at
+   bp (gm3, gm4 and the loads of gm1 and gm2), and the rest in the taps, swap and mux.
+   The tap lost 36% of the tone into the input pairs' gate capacitance. Noise below
+   1 MHz was 18% of the power, and decisions one tone period apart correlated by 0.19,
+   so neither the vote nor a longer average could remove that part.
+
+Limiter coupled after its first stage
+   First attempt at ``decision_noise``. The first stage got a 16/0.5 input pair at 40 uA
+   with 20 kOhm loads and 0.1 pF across them, and drives the second stage through 0.5 pF
+   with 72 kOhm to the load replica (a 4 MHz corner). The coupling blocks the input
+   resistors' kT/C and the first stage's offset, and the smaller pair raised the tone at
+   the limiter input from 21.2 to 27.4 mV peak. ``decision_error_pct`` fell from 0.643%
+   to 0.472% at tt, the slow share from 18% to 1%, and the correlation between decisions
+   to zero (schematic run of the ``decision_noise`` bench). On this circuit, twice the
+   band capacitor gave 0.471%, because the gain at the tone falls with the noise.
+
+More first-stage current and a second pole
+   Second attempt. The first stage at 80 uA with 10 kOhm loads, a 24/0.5 pair, 0.2 pF
+   across its loads and 0.05 pF across the second stage's gave 0.434% at tt, against
+   0.472%. Run as the ``decision_noise`` deck in plain ngspice with the limiter
+   exchanged, at tt, schematic.
+
+Coupling corner at 8 MHz
+   Third attempt, kept. With 36 kOhm in place of 72 kOhm the coupling corner moves from 4
+   to 8 MHz and removes more of the biquad's noise below the tones. The
+   ``decision_noise`` bench gave 0.421% at tt (against 0.434%), 0.372% at ss_cold and
+   0.446% at ff_hot (0.643%, 0.550% and 0.705% before the three attempts), schematic.
+   The biquad's own noise at bp now makes about two thirds of the noise power and alone
+   gives about 0.37% at tt, so the row stays missed. Each limiter draws 185 uA at tt while
+   on (120 uA before) and 4 nA while off (0.58 uA at ff_hot). With this limiter the
+   ``bp_load`` bench gave -0.098, -0.082 and -0.101 fF at tt, ss_cold and ff_hot, the
+   ``limiter`` deck (run in plain ngspice, not a sign-off bench) switched once at every
+   threshold at 16 and 24 MHz at all three corners, and one ``calibrate`` run at tt and
+   20 MHz kept code 145 with a notch error of 0.081%, 42.3 dB of depth and 275 cycles.
+
+Averaging needed for the decision noise row
+   A model of the vote in the ``decision_noise`` bench's terms, with uncorrelated
+   decisions once a tone period and samples at 40 MHz, shows the majority of n samples
+   narrowing the error of one decision by 0.66 for 8 samples, 0.35 for 32, 0.25 for 64
+   and 0.18 for 128. Reaching 0.1% from the kept front end's 0.467% for one decision at
+   tt needs about 80 to 100 samples, about 2.3 us, for each late decision at 16 MHz.
+
+Phase path mismatch ahead of the swap
+   The ``path_mismatch`` bench (tt, 20 MHz, vi and bp in phase at 33 mV peak, 8 mismatch
+   samples, schematic) measures each limiter's input-referred offset, the delay between
+   the two limiter outputs in each orientation, and the linear skew and gain mismatch of
+   taps and swap from .ac. With the earlier limiter the offsets reached 1.32 mV at the
+   limiter input (0.84 and 0.68 mV one sigma for limiters A and B), and the delay between
+   the limiters reached 705 ps, 4.4% of w0 in each orientation (2.6% one sigma). What
+   does not cancel in the mean of the two orientations was 12 ps at most (0.076% of w0),
+   and it matched the .ac skew of the taps sample by sample, so the part ahead of the
+   swap is the tap and stays within 0.08%. The bench draws other samples than the
+   mismatch calibration, but no sample comes near the 1.8% error of sample 8 there. The
+   20 codes between its searches point to the limiters' offsets instead, which move each
+   search by several percent and cancel in the mean only to first order. With the kept limiter the same
+   bench gave 0.32 and 0.46 mV one sigma, 1.7% of w0 in each orientation (3.1% at most)
+   and at most 5.9 ps (0.037%) left in the mean. The offset is now the second stage's
+   8 um2 pair divided by the first stage's gain of about 5 at the tone.
+
+Mismatch calibration with the kept limiter
+   The ``calibrate`` bench at tt and 20 MHz with 8 mismatch samples (schematic) kept
+   every notch within 0.25% of the tone (0.022% to 0.251%), and the last trials of the
+   two searches lay at most 4 codes apart in every sample, against 20 codes in sample 8 of
+   the earlier run. The depth still missed 35 dB in samples 1, 2, 4 and 8 (33.9, 27.9,
+   33.8 and 32.9 dB, 38.8 to 39.3 dB in the others), the same samples as before, and
+   sample 2 gave 27.9 dB with the notch 0.038% from the tone. What remains of that row
+   is the depth of the notch itself under mismatch in the core, not the calibration.
 
 Whole circuit
 -------------
@@ -405,3 +583,129 @@ Resistor-loaded summer
    42.5 to 34.4 dB at tt and from 36.0 to 30.0 dB at ff_hot. The notch rows come first,
    so it was not taken, and the noise and 60 MHz passband rows stay listed. This is the
    fourth recorded attempt at the noise row.
+
+Tuning step of the linear DAC
+   With a base of 25 units and a step of one, the first whole code raised the tune
+   current by 4% and w0 by about 1.1%, while a code at the top of the band moved w0 by
+   about 0.4%. The ``tuning`` bench gave a largest step of 1.150% at tt and 1.260% at
+   ff_hot, both at code 0 of band 0. A law whose step stays a fixed fraction of w0 needs
+   a base of at least about 50 times its first step, and the same span of 3.54 in
+   current to keep the overlap between bands. The DAC is now piecewise linear in eighths
+   of the code: a base of 137 cells of 97 nA at tt, 2 cells a code in the first eighth
+   and one cell more in each eighth after it, up to 9, and a half step of half the
+   slope, whose share in the odd eighths is two cells in series (0.475 of a cell). The
+   slope increments are groups of cells on ``c0`` to ``c2``, ``h`` and the lower eighth
+   bits, which reach itune through a second switch on ``c3``, ``c4`` or ``c5``. The span
+   stays 3.54, the code-0 and top currents within 0.6% of the linear DAC's at tt, and
+   the ``dac`` bench is monotonic at the three corners and in the 8 samples of the
+   mismatch run. The ``tuning`` bench now also measures the first code of every eighth
+   in band 0, where the relative step is largest. On the schematic it gives 0.595% at tt
+   (17.21% overlap, 12.99 to 27.40 MHz) and 0.622% at ff_hot (17.88%, 13.51 to 28.12
+   MHz). In ``calibrate`` runs at tt the kept notch erred by 0.272% at 24 MHz and 0.084%
+   at 16 MHz, against 0.475% and 0.219% before. This is the first recorded attempt at
+   ``tuning_step``.
+
+Tuning step at ss_cold
+   At ss_cold w0 follows the tune current more steeply than at tt, and more so towards
+   the top of a band. Band 0 spans 1.64 in w0 at ss_cold against 1.36 at tt, so even an
+   ideal law averages 0.78% a code there. With the law of eighths (final netlist) the
+   ``tuning`` bench at ss_cold gives steps in band 0 from 0.49% at code 0 to 1.14% at
+   code 56, with 38.34% overlap and 11.15 to 28.25 MHz, on the schematic. The row's
+   figure is 4.182% (4.350% before), because the half step at the top of band 2 fell to
+   ngspice's transient operating point and reads as a jump from 24.18 to 24.68 MHz. The
+   half steps at the top of bands 1 and 3 read backwards for the same reason. An earlier
+   netlist with the same law gave 1.289%. A reference that moves the base against the
+   steps cannot narrow the span at ss_cold alone, because both references of the bias
+   cell move the same way from ss to ff, so a split that narrows ss_cold widens ff_hot
+   as much. The row stays listed at ss_cold.
+
+DAC settling with the cells of the law of eighths
+   The first netlist of the law had unit cells of 97 nA on one gate line of about 20 pF,
+   and the ``dac_step`` bench at ff_hot gave 489 ns against 161 ns before, with the DAC
+   current itself 14% off at 100 ns. The switching kicked the gate line by up to 150 uV
+   at the middle carry, and the line recovers with a time constant of 100 to 160 ns.
+   Cascodes on every cell took the kick off the gate line, but a cascode bias stacked on
+   the reference diode passed it back (444 ns). The cascode gate now comes from its own
+   diode with 20 uA and 1.8 pF, the cells sit at about 0.25 V, and one switch serves up
+   to five cells. At 10 uA in that diode the DAC current still took 198 ns at the middle
+   carry at ff_hot. With 20 uA the DAC current settles within 52 ns at every corner, and
+   the bench gave 169.3 ns at ff_hot, 68.1 ns at tt and 67.9 ns at ss_cold. The
+   remaining time is the itune node near code 0 at ff_hot, where the bp and lp
+   common-mode loops pull it past 0.1% of the step (peak 0.11%) at about 150 ns. This is
+   the first recorded attempt at ``dac_settle``.
+
+Tune current raised at ff_hot
+   A DAC reference of 2.0 times the threshold reference less 1.0 times the beta
+   multiplier, in place of 2.25 and 1.25, keeps tt and raises the tune current by 19% at
+   ff_hot and lowers it by 5% at ss_cold. The ``dac_step`` bench gave 147.8 ns at
+   ff_hot, but the ``tuning`` bench at ff_hot gave 15.69% overlap (against 17.90%) and
+   14.23 MHz at the bottom of band 0, and the ``gm_tuned`` bench at ff_hot gave 11.2 mV
+   of headroom against 26.8 mV. It was not kept. This is the second recorded attempt at
+   ``dac_settle``.
+
+Capacitor at the tune node
+   About 0.3 pF of MIM from itune to vdd at the DAC output slows the itune edge enough
+   that the common-mode loops' pull peaks at 0.078% of the step at ff_hot near code 0
+   (0.088% with 0.2 pF, 0.11% without). The ``dac_step`` bench gave 125.7 ns at ff_hot,
+   77.3 ns at tt and 71.8 ns at ss_cold, all on the schematic. With 1 pF the itune edge
+   itself took 169 ns. This is the third recorded attempt at ``dac_settle``, and it was
+   kept. The pull of the common-mode loops on itune (design review, case C5) is not
+   removed, so the margin depends on its size.
+
+Extracted core
+--------------
+
+Notch low on the extracted core
+   The drawn core's wiring adds 189 fF to each bp net and 58 fF to each lp net, so with
+   the drawing as it stood the whole-circuit calibration at tt and 20 MHz on the
+   extracted core kept band 3, code 7 instead of band 2, code 17, near the bottom of a
+   band, where net alpha is worst (depth 36.8 dB, live rejection 33.8 dB, against 42.5
+   and 37.0 dB on the schematic). The fixed grounded MIMs were cut by the wiring of
+   their own nets, to 21.8 um at bp and 23.3 um at lp. The ``tuning`` bench at tt on
+   the extracted core then gave 12.76 to 26.70 MHz (13.01 to 27.43 on the schematic),
+   and the calibration kept band 2, code 22, with 44.5 dB of depth and 41.4 dB of live
+   rejection (runs of the ``calibrate`` bench in the working tree, tt, 20 MHz).
+
+Extracted core too slow for the calibrations
+   Magic writes each finger as its own transistor, about 1,150 in the core against
+   about 330 instances in the schematic, and each is a full BSIM4 evaluation at every
+   time point. One calibration at tt on Magic's netlist was stopped after 16.6
+   CPU-minutes still inside its calibration transient, where the whole schematic run
+   took 6.2 minutes. The models configuration now simulates Magic's extraction with
+   the parallel fingers of each device folded into one instance with m (layout/fold.py,
+   ``make extracted``), which signoff matches against the schematic before it is used.
+   That run took 8.8 CPU-minutes, with the old capacitor sizes. About a thousand
+   coupling capacitors below 0.1 fF, 38 fF of the core's 6.8 pF, cost about a fifth of
+   the time, so they are moved to ground at both ends. The ``tuning`` bench at tt took
+   151 CPU-seconds on the schematic, 215 on the folded netlist and 181 with the small
+   couplings moved, and the last two agree to 2 kHz.
+
+Net alpha under mismatch
+   In the ``biquad`` bench at tt with the eight mismatch samples (schematic), net alpha
+   at the bottom of band 0 spread from 0.56% to 8.97% against 1.12% without mismatch,
+   almost every sample above it. To find the source, the mismatch of one cell at a time
+   was switched off in a copy by giving its devices a very large ``mult``, which the
+   kit's models use only in their mismatch terms. Without mismatch in gm_tuned or in
+   gm_sum the spread barely changed (sample 3 stayed at 8.2% and 9.9%). Without
+   mismatch in core_bias it fell to -0.25% to 3.26%, and sample 3 fell from 8.95% to
+   1.69%. The load replicas of core_bias alone (the devices that set nload and snload)
+   take sample 3 to 3.08%, and its small cascode-bias diodes and sinks alone to 7.16%.
+   At the operating point of sample 3 the tuned cells carry 11 to 17% more tail current
+   than without mismatch while the summer's cells carry the same, so the bias lines of
+   the tuned cells and of the summer move apart, and net alpha follows the tuned cells'
+   operating point as it does over a band. Without mismatch, widening the tuned cells'
+   load replica by 3% moved net alpha by -1.6% at every band end, while the same change
+   in the summer's replica moved it by less than 0.03%. The tuned cells' gm/go is only
+   41 to 46 dB (``gm_tuned_gm_go``), so their output loss is a large term of net alpha,
+   balanced against the cascodes' lag, and a replica error that shifts current between
+   the long loads and the short common-mode devices shifts that loss. This is the main
+   cause of the ``notch_depth_mismatch`` misses. The fix is the gm/go of the plan, with
+   the lead on the capacitors carrying the lag alone; it needs the tuned cell and its
+   drawing redone and is not done yet.
+
+   One attempt was measured on a copy (``biquad`` bench, tt, schematic, without
+   mismatch): the common-mode devices of the tuned and summer cells and the CMFB diodes
+   that feed them lengthened from 0.5 to 2 um at four times the width, to take the short
+   devices' output conductance out of the loss. Net alpha rose by 2.6% at every band end
+   (1.12% to 3.99% at the bottom of band 0), and the 3% replica change still moved it by
+   -1.75%, so the short common-mode devices are not the path. Not kept.

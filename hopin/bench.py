@@ -58,8 +58,20 @@ class Corner:
 
     def includes(self, parents=PARENTS):
         lines = [f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {os.path.join(ROOT, 'cells', parent + '.spice')}" for parent in parents]
+        drawn = self.defined()
+        lines += [f".include {os.path.join(ROOT, 'cells', parent + '.spice')}"
+                  for parent in parents if parent not in drawn]
         return "\n".join(lines)
+
+    def defined(self):
+        """Subcircuits that the netlist from signoff already holds, such as a drawn block."""
+        names = set()
+        with open(self.netlist) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) > 1 and words[0].lower() == ".subckt":
+                    names.add(words[1].lower())
+        return names
 
     def path(self, name):
         return os.path.join(self.folder, name)

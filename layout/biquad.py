@@ -350,6 +350,10 @@ RAIL_PITCH = 1600
 SPINE = 400
 WIDE = 2000             # vdd and vss spines
 
+# capacitors that close the lp stack, and the rail of their lower plates
+DAMP_ROLES = {"lp": ["damp"]}
+DAMP_RAILS = {"itune3"}
+
 LEFT = {"bp": "bpn", "lp": "lpn", "vi": "vip", "sum": "sumn"}
 RIGHT = {"bp": "bpp", "lp": "lpp", "vi": "vin", "sum": "sump"}
 TRUNKS = ["sum", "vi", "bp", "lp"]
@@ -401,7 +405,8 @@ def core(layout, flat, subckt):
     # bands from the bottom: name, rows, signal kinds, flipped upside down, kinds that cross it, and
     # the side whose signal takes the met1 jog where a pair swaps tracks (alternated between bands)
     specs = [
-        ("gm34", cmfb_rows(flat, ["cmfblp"]) + gm_bank(flat, ["gm3", "gm4"]), ["bp", "lp"], False, ["lp"], "left"),
+        ("gm34", cmfb_rows(flat, ["cmfblp"]) + gm_bank(flat, ["gm3", "gm4"]) +
+         [Row("down", center=[Segment("res", None, [resistor(flat["tune3"])])])], ["bp", "lp"], False, ["lp"], "left"),
         ("gm2", cmfb_rows(flat, ["cmfbbp"]) + gm_bank(flat, ["gm2", "gm2a", "gm2b", "gm2c"]), ["bp"], False, ["bp"],
          "right"),
         ("gm1", gm_bank(flat, ["gm1", "gm1a", "gm1b", "gm1c"]), ["bp", "vi"], False, [], "left"),
@@ -417,7 +422,8 @@ def core(layout, flat, subckt):
     for name, rows, _, _, _, _ in specs:
         for net in element_nets(rows):
             seen.setdefault(net, set()).add(name)
-    spine_nets = sorted(n for n, where in seen.items() if n not in signals and (len(where) > 1 or n in ports))
+    spine_nets = sorted(n for n, where in seen.items()
+                        if n not in signals and (len(where) > 1 or n in ports or n in DAMP_RAILS))
     order = ["vss"] + [n for n in spine_nets if n not in ("vss", "vdd")] + ["vdd"]
     columns = []
     for net in order:
@@ -467,7 +473,7 @@ def core(layout, flat, subckt):
     switch_width = probe.width
     layout.delete_cell(probe.cell.cell_index())
     x_switch = x_tab - 800 - switch_width / 2
-    rail_names = ["vss", "bc1", "bc2", "bc3"]
+    rail_names = ["vss", "bc1", "bc2", "bc3"] + sorted(DAMP_RAILS)
     rail_x = {net: x_switch - switch_width / 2 - 1000 - k * RAIL_PITCH for k, net in enumerate(rail_names)}
 
     spans = {}
@@ -547,6 +553,21 @@ def core(layout, flat, subckt):
                     rail_top = max(rail_top, yc - py + cell.height)
                     rail_low = min(rail_low, yc - py)
                 y = yc + step * (l / 2 + STACK_GAP)
+
+            # damping capacitors past the band capacitors, lower plates on a rail of their own
+            for role in DAMP_ROLES.get(kind, ()):
+                device = flat[role + kind + n_or_p]
+                w, l = nm(device.params["w"]), nm(device.params["l"])
+                yc = y + step * l / 2
+                capacitor(canvas, device, x_i, yc)
+                top_contact(canvas, x_i, yc, x_t + TRUNK / 2)
+                use(kind, yc)
+                rail = rail_x[device.nodes[1]]
+                canvas.box("m3", rail - 300, yc - 500, x_i - w, yc + 500)
+                canvas.square("via3", rail, yc, 200)
+                rail_top = max(rail_top, yc + l / 2)
+                rail_low = min(rail_low, yc - l / 2)
+                y = yc + step * (l / 2 + STACK_GAP)
             rail_top = max(rail_top, y)
         spans[side] = extent
         canvas.trans = db.Trans()
@@ -568,14 +589,14 @@ def core(layout, flat, subckt):
     for net, y in bars.items():
         x = -rail_x[net]
         canvas.box("m3", -x - 400, y - 300, x + 400, y + 300)
-        if net != "vss":
+        if net in ports:
             label(canvas, "m3pin", net, x, y)
     for net, x in spine_x.items():
         lo, hi = pieces[net]
         width = WIDE if net in ("vss", "vdd") else SPINE
-        if net == "vss":
-            lo = bars["vss"]
-            canvas.square("via3", x, bars["vss"], 200)
+        if net == "vss" or net in DAMP_RAILS:
+            lo = bars[net]
+            canvas.square("via3", x, bars[net], 200)
         canvas.box("m4", x - width / 2, lo - 300, x + width / 2, hi + 300)
         if net in ports:
             label(canvas, "m4pin", net, x, hi)

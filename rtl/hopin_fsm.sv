@@ -21,8 +21,10 @@ module hopin_fsm (
 
     // The bands are compared at this DAC code, so the band chosen is the
     // highest one whose code BAND_TRIAL lies below the tone. It places the
-    // band switch inside each overlap and follows the tuning law.
-    localparam logic [5:0] BAND_TRIAL = 6'd2;
+    // band switch inside each overlap and follows the tuning law: code 6 sits
+    // about 9% of tune current above the bottom of a band, where net alpha at
+    // the fast corner has left the band's low end.
+    localparam logic [5:0] BAND_TRIAL = 6'd6;
 
     typedef enum logic [2:0] {
         IDLE,

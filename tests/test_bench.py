@@ -85,3 +85,15 @@ def test_run_fails_when_the_cosimulation_has_no_image(corner):
     fake_ngspice(tools, "echo '/tmp/x/hopin_fsm.vvp: Unable to open input file.'")
     with pytest.raises(bench.BenchError, match="Unable to open"):
         run.run("deck", "* deck\n")
+
+
+def test_a_drawn_parent_comes_from_the_netlist(tmp_path, corner):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* cells\n.subckt gm_tuned a b\n.ends gm_tuned\n")
+    _, here = corner
+    assert "cells/biquad.spice" in here.includes()
+    netlist.write_text(".SUBCKT Biquad vip vin\n.ends biquad\n.subckt gm_tuned a b\n.ends\n")
+    lines = here.includes().splitlines()
+    assert not any(line.endswith("cells/biquad.spice") for line in lines)
+    assert any(line.endswith("cells/hopin_analog.spice") for line in lines)
+    assert lines[1] == f".include {netlist}"
