@@ -529,13 +529,17 @@ def core(layout, flat, subckt):
             canvas.square("via3", x_t, yc, 200)
             use(kind, yc)
             y = yc + step * (l / 2 + STACK_GAP)
-            for role in ("cap", "b1", "b2", "b3"):
+            def stacked(role, y):
                 device = flat[role + kind + n_or_p]
                 w, l = nm(device.params["w"]), nm(device.params["l"])
                 yc = y + step * l / 2
                 capacitor(canvas, device, x_i, yc)
                 top_contact(canvas, x_i, yc, x_t + TRUNK / 2)
                 use(kind, yc)
+                return device, w, l, yc
+
+            for role in ("cap", "b1", "b2", "b3"):
+                device, w, l, yc = stacked(role, y)
                 if role == "cap":
                     ground(canvas, flat, device, x_i - w, yc, rail_x["vss"])
                 else:
@@ -556,12 +560,7 @@ def core(layout, flat, subckt):
 
             # damping capacitors past the band capacitors, lower plates on a rail of their own
             for role in DAMP_ROLES.get(kind, ()):
-                device = flat[role + kind + n_or_p]
-                w, l = nm(device.params["w"]), nm(device.params["l"])
-                yc = y + step * l / 2
-                capacitor(canvas, device, x_i, yc)
-                top_contact(canvas, x_i, yc, x_t + TRUNK / 2)
-                use(kind, yc)
+                device, w, l, yc = stacked(role, y)
                 rail = rail_x[device.nodes[1]]
                 canvas.box("m3", rail - 300, yc - 500, x_i - w, yc + 500)
                 canvas.square("via3", rail, yc, 200)

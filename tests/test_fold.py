@@ -63,18 +63,18 @@ def test_small_couplings_move_to_ground():
     assert not any(line.startswith(("C2 ", "C3 ")) for line in lines)
 
 
-def test_garbled_input_fails():
+GARBLED = [
+    ".subckt core a\nX0 a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends core\n",
+    ".subckt core a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1\n.ends core\n",
+    ".subckt core a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+    "+ w=1\n",
+    ".subckt core a\nM0 a a a a nch w=1 l=1\n.ends core\n",
+    ".subckt core a\nC0 a vss\n.ends core\n",
+    ".subckt core a\nC0 a vss 1e-15x\n.ends core\n",
+]
+
+
+@pytest.mark.parametrize("text", GARBLED)
+def test_garbled_input_fails(text):
     with pytest.raises(fold.FoldError):
-        fold.fold(".subckt core a\nX0 a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends core\n")
-    with pytest.raises(fold.FoldError):
-        fold.fold(".subckt core a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1\n.ends core\n")
-    with pytest.raises(fold.FoldError):
-        fold.fold(".subckt core a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1 l=1\n")
-    with pytest.raises(fold.FoldError):
-        fold.fold("+ w=1\n")
-    with pytest.raises(fold.FoldError):
-        fold.fold(".subckt core a\nM0 a a a a nch w=1 l=1\n.ends core\n")
-    with pytest.raises(fold.FoldError):
-        fold.fold(".subckt core a\nC0 a vss\n.ends core\n")
-    with pytest.raises(fold.FoldError):
-        fold.fold(".subckt core a\nC0 a vss 1e-15x\n.ends core\n")
+        fold.fold(text)
