@@ -33,7 +33,7 @@ Operation
 After ``enable`` rises the bias settles and the FSM waits 256 clock cycles. A rising
 edge of ``cal_start`` (an earlier one is latched) starts a calibration. The FSM selects
 the tone input and enables the limiters. It first chooses the band, deciding
-``code[7:6]`` MSB first at DAC code 2, once in each limiter orientation, and keeps the
+``code[7:6]`` MSB first at DAC code 6, once in each limiter orientation, and keeps the
 lower of the two bands. Inside that band it runs a 6-bit binary search on ``code[5:0]``
 with the half step off, keeping a bit when the phase detector reports that bp lags vi,
 once with the limiter inputs swapped and the detector's sense inverted (B) and once
@@ -157,7 +157,8 @@ Plots
 -----
 
 ``doc/notch_tt.png`` and ``doc/calibration_tt.png`` are written by ``scripts/plots.py``
-from one response and one calibrate run at tt and 20 MHz (schematic). The plots in this
+from one response and one calibrate run at tt and 20 MHz (biquad core extracted, other
+blocks schematic). The plots in this
 version come from those two runs of the clean-clone CI run named in the README, and
 ``make plots`` redraws them from runs of its own.
 

@@ -446,7 +446,7 @@ E2 and E4 in their first form, and the Fix column says where the circuit stands.
        reaches 1.4%. The tone range is wider than a band, so every corner has a boundary
        inside 16 to 24 MHz.
      - serious
-     - The FSM chooses the band once, in both limiter orientations, at DAC code 2, takes
+     - The FSM chooses the band once, in both limiter orientations, at DAC code 6, takes
        the lower band where the two disagree, and runs both searches on ``code[5:0]``
        inside it, in 275 cycles. Built.
      - 60 band-boundary cases (three boundaries, five tones, four offsets) and 24 drawn

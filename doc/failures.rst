@@ -488,6 +488,18 @@ Band decided too high in the band
    self-check cases had their expected codes tied to code 20 and were moved to tones
    that lie clear of any band switch.
 
+Band decided at the bottom of a band with the law of eighths
+   With the DAC's law of eighths, code 2 lies only 3% of tune current above the bottom
+   of a band, against 8% with the linear law, and the tone lands closer to the bottom
+   of the upper band, where net alpha is far from zero. On the drawn core with the new
+   DAC the ``response`` bench at ff_hot and 20 MHz kept band 3, code 3 with the half
+   step, 26.5 dB deep, and a calibrate run at tt kept band 3, code 4, 32.4 dB deep.
+   The FSM now decides the band at code 6, about 9% above the bottom of a band. The
+   same runs then kept band 2, code 30 with the half step at ff_hot (37.3 dB; the
+   calibrate run 37.8 dB with 36.9 dB of live rejection) and band 2, code 33 with the
+   half step at tt (46.2 dB, 39.4 dB live), and the FSM's self-check passed its 126
+   cases (working-tree runs on the drawn core).
+
 Every band the same in the biquad bench
    The bench set the band gates with ``let level = supply*(band < group)``. In the
    control language ``<`` redirects input, so every band ran with the same gates and

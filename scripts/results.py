@@ -10,12 +10,25 @@ the results markers.
 import os
 import re
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN = "<!-- results: written by scripts/results.py -->"
 END = "<!-- end of results -->"
-# the models configuration simulates every block from its schematic, the drawn core included
-SOURCE = "schematic"
+CONFIGS = ["signoff/hopin.limits.toml", "signoff/hopin.toml"]
+# benches that instantiate the biquad, which the models configuration takes from its extraction
+DRAWN = {"calibrate", "response", "stability", "startup", "biquad", "dac_step", "decision_noise", "tuning"}
+
+
+def sources():
+    """Source of each row's figure, keyed by the row's description."""
+    result = {}
+    for config in CONFIGS:
+        with open(os.path.join(ROOT, config), "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                bench = row["figure"].split(".")[0]
+                result[row["about"]] = "extracted core" if bench in DRAWN else "schematic"
+    return result
 
 
 def rows(table_path):
@@ -31,12 +44,16 @@ def rows(table_path):
     return header, body
 
 
-def markdown(header, body, run):
-    lines = [BEGIN, "", f"From {run}. Every figure comes from the schematic, because the models configuration simulates the drawn core from its schematic too.", ""]
+def markdown(header, body, run, source):
+    lines = [BEGIN, "", f"From {run}. A figure marked extracted core comes from a bench that "
+             "simulates the biquad core from its extracted layout and every other block from its "
+             "schematic; a figure marked schematic comes from schematics alone.", ""]
     lines.append("| " + " | ".join(header + ["Source"]) + " |")
     lines.append("|" + "---|" * (len(header) + 1))
     for cells in body:
-        lines.append("| " + " | ".join(cells + [SOURCE]) + " |")
+        if cells[0] not in source:
+            raise SystemExit(f"no row of {' or '.join(CONFIGS)} is described as: {cells[0]}")
+        lines.append("| " + " | ".join(cells + [source[cells[0]]]) + " |")
     lines += ["", END]
     return "\n".join(lines)
 
@@ -60,7 +77,7 @@ def main():
         raise SystemExit(__doc__.strip())
     folder, run = sys.argv[1:]
     header, body = rows(os.path.join(folder, "spec", "table.md"))
-    text = markdown(header, body, run)
+    text = markdown(header, body, run, sources())
     replace(os.path.join(ROOT, "README.md"), text)
 
 
