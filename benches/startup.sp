@@ -42,7 +42,7 @@ save xdut.vcm xdut.vip xdut.vin xdut.bpp xdut.bpn xdut.xbiquad.lpp xdut.xbiquad.
 save @m.xdut.xbias.xo1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xo2.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xo3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xo4.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xo5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xo6.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xbias.xo7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbiquad.xbias.xitune.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xbias.xo7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xwbase.msky130_fd_pr__nfet_01v8[id]
 tran 5n 10u 0 10n uic
 
 let t_en = 1.5u
@@ -53,7 +53,9 @@ let ib_buf = @m.xdut.xbias.xo4.msky130_fd_pr__nfet_01v8[id]
 let ib_tap = @m.xdut.xbias.xo5.msky130_fd_pr__nfet_01v8[id]
 let ib_lima = @m.xdut.xbias.xo6.msky130_fd_pr__nfet_01v8[id]
 let ib_limb = @m.xdut.xbias.xo7.msky130_fd_pr__nfet_01v8[id]
-let itune = @m.xdut.xbiquad.xbias.xitune.msky130_fd_pr__pfet_01v8_lvt[id]
+* The core is simulated from its extraction, whose devices have no schematic names, so the tune
+* current is read at the DAC: at code 0 its base switch carries all of it.
+let itune = @m.xdut.xdac.xwbase.msky130_fd_pr__nfet_01v8[id]
 let vcm = v(xdut.vcm)
 let cm_vi = (v(xdut.vip) + v(xdut.vin))/2
 let cm_bp = (v(xdut.bpp) + v(xdut.bpn))/2
