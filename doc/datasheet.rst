@@ -128,16 +128,19 @@ Blocks
      - the tuning diode, load and cascode replicas, and the summer's bias
    * - biquad
      - gm1 to gm4, gmf and gms, a poly load on the sum node, three CMFB loops, and at bp
-       and lp 0.1 pF floating in two plate-swapped halves with lead resistors, 1.17 pF
-       grounded behind a 10 Ohm lead, and three switched grounded groups (0.45, 0.39 and
-       0.34 pF) for the bands. gm3 and gm4, which alone set w0, are five units each at
-       twice the degeneration of the others, so that a large interferer moves the notch
-       less. The core is drawn by ``layout/biquad.py``
+       and lp 0.1 pF floating in two plate-swapped halves with lead resistors, about 1 pF
+       grounded behind a 10 Ohm lead (drawn smaller by the wiring of its node), and three
+       switched grounded groups (0.45, 0.39 and 0.34 pF) for the bands. gm3 and gm4, which
+       alone set w0, are five units each at twice the degeneration of the others, so that
+       a large interferer moves the notch less. Two 0.1 pF MIMs from lpp and lpn to gm3's
+       own tail line, joined to itune through about 10 kOhm, damp the lp common-mode loop.
+       The core is drawn by ``layout/biquad.py``
    * - mux
      - AC coupling of the signal and the tone (with its 16 dB divider), NMOS pass gates
    * - tap, swap, limiter, pd
-     - always-on lvt followers on vi and bp, the limiter swap, two limiters and the
-       D flip-flop phase detector
+     - always-on lvt followers on vi and bp, the limiter swap, two limiters (a first stage
+       coupled to the second through an 8 MHz high-pass, which blocks its slow noise and
+       offset) and the D flip-flop phase detector
    * - buffer
      - lvt PMOS source followers with their bodies tied to their sources
    * - hopin_fsm
@@ -158,9 +161,8 @@ Plots
 
 ``doc/notch_tt.png`` and ``doc/calibration_tt.png`` are written by ``scripts/plots.py``
 from one response and one calibrate run at tt and 20 MHz (biquad core extracted, other
-blocks schematic). The plots in this
-version come from those two runs of the clean-clone CI run named in the README, and
-``make plots`` redraws them from runs of its own.
+blocks schematic). The plots in this version come from those two runs of the clean-clone
+CI run named in the README, and ``make plots`` redraws them from runs of its own.
 
 .. image:: notch_tt.png
 

@@ -21,7 +21,7 @@ Plan review
      - Covered by
    * - R1
      - A regular pfet_01v8 pair at the 0.5 V core common mode needs its source at 1.74 V or
-       more with 100 mV of signal (|Vth| about 1.2 V at ss_cold), above a 1.62 V supply. The
+       more with 100 mV of signal (a threshold of about 1.2 V in magnitude at ss_cold), above a 1.62 V supply. The
        same holds for the summer, the limiters' inputs, the CM sense pairs and the followers.
      - serious
      - Every pair fed from a 0.5 V node, and every follower, is pfet_01v8_lvt. One tail
@@ -205,12 +205,14 @@ stands.
        and gm4 compress by 0.33 and 0.40% at the node swings, and that neither node scaling
        nor a more linear gm3 and gm4 closes the noise and power budgets as the cells are
        now. A more linear gm3 and gm4 (three times the degeneration, six units) cut the
-       loss to under 1 dB but raised net alpha at tt (failure log). The case holds at
-       ff_hot.
+       loss to under 1 dB but raised net alpha at tt (failure log). On the drawn core, with
+       the band decided at DAC code 6, the live rejection at 20 MHz is 39.4 dB at tt, 36.9
+       dB at ff_hot and 40.8 dB at ss_cold, against 46.2, 37.8 and 40.4 dB from .ac (CI run
+       named in the README), so the function row is met at every corner. The loss at 16 MHz
+       is still 1.8 dB at ff_hot and 3.6 dB at tt, and the 0.25% bound on w0 is not shown.
      - ``calibrate`` bench, ``rejection_db`` in transient with the live interferer against
-       ``depth_db`` from .ac at the same code (rows ``function_typical``, met, and
-       ``function``, listed in ``signoff/pending``); the core budget table, made by ``make
-       budget``.
+       ``depth_db`` from .ac at the same code (rows ``function_typical`` and ``function``,
+       met); the core budget table, made by ``make budget``.
    * - C2
      - Net alpha is 1.4% at code 0 and 2.6% at code 255 at tt, and 10.6% at code 255 at
        ff_hot. The lead resistors sit on the 0.2 pF floating share only, and a fixed
@@ -300,11 +302,14 @@ stands.
        the idle part as a second transient of the analog part at the kept code. Both
        transients use KLU. The 40 MHz clock pin is driven by a sine, because it feeds only
        the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
-       The ``bp_load`` bench runs at a 50 ps step limit with KLU.
-     - The CPU figures in the README, from the clean-clone CI run on 9ad3c62: 156.9 CPU-
-       minutes for the whole of ``.ci/run``, and 4.8 to 7.2 minutes a calibrate run with
-       eight side by side, so the 6-minute budget for one run is still missed at ss_cold
-       and at tt and 24 MHz (listed as ``calibrate_cpu``).
+       The ``bp_load`` bench runs at a 50 ps step limit with KLU. The drawn core is
+       simulated from its extraction with parallel fingers folded and couplings under
+       0.1 fF moved to ground. The case holds again: on the drawn core the whole of
+       ``.ci/run`` takes more than the 180 CPU-minutes allowed.
+     - The CPU figures in the README, from the clean-clone CI run named there. The run
+       on 9ad3c62, on the schematic, took 156.9 CPU-minutes; the runs on e20625d and
+       b93a1fd, on the drawn core, took 232 and 265.9 CPU-minutes, with calibrate runs of
+       up to 12.2 minutes (listed as ``ci_cpu`` and ``calibrate_cpu``).
    * - C9
      - The passband is -2.26 dB at 5 MHz and -2.06 dB at 60 MHz at ss_cold. The summer
        gain is gmf times a poly load, and gmf at a fixed bias does not follow 1/R.
@@ -313,7 +318,9 @@ stands.
        transconductor of the summer's kind. The sum load was raised by 7% to centre the
        gain over the corners, which meets the 5 MHz row at every corner. A resistor-loaded
        summer met both rows at ss_cold but cost 5 to 6 dB of notch depth and was not taken
-       (failure log). The case holds at 60 MHz at ss_cold.
+       (failure log). The drawn core gives about 0.3 dB less at 5 MHz, so the sum load was
+       lengthened from 30 to 30.5 um, which holds the 5 MHz row at ss_cold at -1.97 dB on
+       the extracted core. The case holds at 60 MHz at ss_cold.
      - ``passband_5mhz`` (met) and ``passband_60mhz`` (listed) rows, ``response`` bench, at
        every corner.
    * - C10

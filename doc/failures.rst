@@ -678,6 +678,16 @@ Notch low on the extracted core
    and the calibration kept band 2, code 22, with 44.5 dB of depth and 41.4 dB of live
    rejection (runs of the ``calibrate`` bench in the working tree, tt, 20 MHz).
 
+Passband of the extracted core
+   The ``response`` bench on the extracted core gave -0.71 dB at 5 MHz at tt against
+   -0.41 dB on the schematic, and -2.07 dB at ss_cold against the -2.0 limit, with the
+   lp damping capacitors in place. The cause was not isolated. One candidate is the
+   drawn summer's degeneration, thirteen strips of 0.35 um that the kit models apart
+   from one resistor of the summed width. The sum load was lengthened from 30 to 30.5 um,
+   and the same
+   bench then gave -1.97 dB at 5 MHz and -2.19 dB at 60 MHz at ss_cold (working-tree
+   runs on the extracted core).
+
 Extracted core too slow for the calibrations
    Magic writes each finger as its own transistor, about 1,150 in the core against
    about 330 instances in the schematic, and each is a full BSIM4 evaluation at every

@@ -32,7 +32,7 @@ def notch_plot(run, output):
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     axis.plot(frequency / 1e6, 20 * np.log10(gain), color="tab:blue")
     save(axis, figure, "frequency (MHz)", "gain, out over in (dB)",
-         "notch at the code picked for 20 MHz, tt, schematic", os.path.join(output, "notch_tt.png"))
+         "notch at the code picked for 20 MHz, tt, core extracted", os.path.join(output, "notch_tt.png"))
 
 
 def calibration_plot(run, output):
@@ -45,7 +45,7 @@ def calibration_plot(run, output):
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     axis.step(time * 1e6, kept / 2, where="post", color="tab:green")
     save(axis, figure, "time (us)", "code + half step / 2",
-         "calibration to a 20 MHz tone, tt, schematic with FSM in d_cosim",
+         "calibration to a 20 MHz tone, tt, core extracted, FSM in d_cosim",
          os.path.join(output, "calibration_tt.png"))
 
 

@@ -20,26 +20,26 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 21 December 2026 on commit 9ad3c62 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the later commit changes only this README, the datasheet's plots, one review row and the wording of one row of the pending list). Every figure comes from the schematic, because the models configuration simulates the drawn core from its schematic too.
+From the clean-clone CI run of 21 December 2026 on commit b93a1fd (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the later commit changes only documents, the wording of the pending list and the titles of two plots). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 36.041 | dB | ff_hot ftone=20000000.0 | 36.041 | 54.048 | met on the schematic | schematic |
-| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 26.887 | dB | tt ftone=20000000.0 sample 8 | 26.887 | 39.175 | missed on the schematic | schematic |
-| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 0.47452 | % | tt ftone=24000000.0 | 0.013825 | 0.47452 | met on the schematic | schematic |
-| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.9317 | dB | ss_cold ftone=20000000.0 | -1.9317 | -0.27427 | met on the schematic | schematic |
-| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -2.2344 | dB | ss_cold ftone=20000000.0 | -2.2344 | 0.080348 | missed on the schematic | schematic |
-| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -45.565 | dBc | ss_cold ftone=20000000.0 | -52.378 | -45.565 | met on the schematic | schematic |
-| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 495.67 | uV | ff_hot ftone=20000000.0 | 325.6 | 495.67 | missed on the schematic | schematic |
-| cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 275 | cycles | tt ftone=16000000.0 | 275 | 275 | met on the schematic | schematic |
-| supply power, notch at 24 MHz, calibration idle | at most 5 | 4.848 | mW | tt ftone=24000000.0 | 4.848 | 4.848 | met on the schematic | schematic |
-| notch depth at 20 MHz, stretch goal | at least 45 | 36.041 | dB | ff_hot ftone=20000000.0 | 36.041 | 54.048 | missed on the schematic (stretch) | schematic |
+| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 37.835 | dB | ff_hot ftone=20000000.0 | 37.835 | 46.156 | met on the schematic | extracted core |
+| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 24.825 | dB | tt ftone=20000000.0 sample 6 | 24.825 | 39.057 | missed on the schematic | extracted core |
+| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 0.3494 | % | ss_cold ftone=16000000.0 | 0.0020879 | 0.3494 | met on the schematic | extracted core |
+| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.9665 | dB | ss_cold ftone=20000000.0 | -1.9665 | -0.57204 | met on the schematic | extracted core |
+| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -2.19 | dB | ss_cold ftone=20000000.0 | -2.19 | -0.089252 | missed on the schematic | extracted core |
+| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -46.639 | dBc | ss_cold ftone=20000000.0 | -53.239 | -46.639 | met on the schematic | extracted core |
+| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 508.14 | uV | ff_hot ftone=20000000.0 | 336.22 | 508.14 | missed on the schematic | extracted core |
+| cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 275 | cycles | tt ftone=16000000.0 | 275 | 275 | met on the schematic | extracted core |
+| supply power, notch at 24 MHz, calibration idle | at most 5 | 5.0328 | mW | tt ftone=24000000.0 | 5.0328 | 5.0328 | missed on the schematic | extracted core |
+| notch depth at 20 MHz, stretch goal | at least 45 | 37.835 | dB | ff_hot ftone=20000000.0 | 37.835 | 46.156 | missed on the schematic (stretch) | extracted core |
 | IM3 for tones at 5 and 5.5 MHz, model estimate | no limit |  | dBc |  |  |  | not measured (stretch) | schematic |
 | model against transistors, calibrated notch frequency | at most 0.5 |  | % |  |  |  | not measured | schematic |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 36.989 | dB | tt ftone=20000000.0 | 36.989 | 36.989 | met on the schematic | schematic |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 33.256 | dB | ff_hot ftone=20000000.0 | 33.256 | 37.44 | missed on the schematic | schematic |
-| least phase margin of every feedback amplifier loop | at least 45 | 27.91 | deg | ss_cold | 27.91 | 82.505 | missed on the schematic | schematic |
-| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.5844 | us | ss_cold | 2.3789 | 3.5844 | met on the schematic | schematic |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 39.363 | dB | tt ftone=20000000.0 | 39.363 | 39.363 | met on the schematic | extracted core |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 36.896 | dB | ff_hot ftone=20000000.0 | 36.896 | 40.766 | met on the schematic | extracted core |
+| least phase margin of every feedback amplifier loop | at least 45 | 60.446 | deg | ss_cold | 60.446 | 84.347 | met on the schematic | extracted core |
+| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.5933 | us | ss_cold | 2.3646 | 3.5933 | met on the schematic | extracted core |
 | self-checking bench of the calibration logic around the model | at most 0 |  |  |  |  |  | not measured | schematic |
 | outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured | schematic |
 | routing and DRC violations of the calibration logic | at most 0 |  |  |  |  |  | not measured | schematic |
@@ -47,28 +47,28 @@ From the clean-clone CI run of 21 December 2026 on commit 9ad3c62 (.ci/run, sign
 | hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
 | setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
 | hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
-| least V_DS - V_DSAT of a tuned cell's stacked devices, 100 mV of signal | at least 50 | 15.169 | mV | ss_cold | 15.169 | 38.567 | missed on the schematic | schematic |
-| HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -52.515 | dBc | ff_hot | -54.115 | -52.515 | met on the schematic | schematic |
-| gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.056979 | % | ss_cold | -0.056979 | -0.044668 | missed on the schematic | schematic |
-| gm/go of a tuned cell at the top code | at least 62 | 40.968 | dB | ff_hot | 40.968 | 46.365 | missed on the schematic | schematic |
-| net alpha of the biquad at the bottom of every band, the worst band | at most 0.4 | 3.6218 | % | ff_hot | 1.0597 | 3.6218 | missed on the schematic | schematic |
-| net alpha of the biquad at the top of every band with the half step, the worst band | at most 0.4 | 3.9375 | % | tt | 1.8558 | 3.9375 | missed on the schematic | schematic |
+| least V_DS - V_DSAT of a tuned cell's stacked devices, 100 mV of signal | at least 50 | 15.645 | mV | ss_cold | 15.645 | 38.808 | missed on the schematic | schematic |
+| HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -51.42 | dBc | ss_cold | -53.098 | -51.42 | met on the schematic | schematic |
+| gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.070614 | % | ss_cold | -0.070614 | -0.053517 | missed on the schematic | schematic |
+| gm/go of a tuned cell at the top code | at least 62 | 41.042 | dB | ff_hot | 41.042 | 46.369 | missed on the schematic | schematic |
+| net alpha of the biquad at the bottom of every band, the worst band | at most 0.4 | 4.7015 | % | ff_hot | 1.6745 | 4.7015 | missed on the schematic | extracted core |
+| net alpha of the biquad at the top of every band with the half step, the worst band | at most 0.4 | 4.0006 | % | tt | 1.5398 | 4.0006 | missed on the schematic | extracted core |
 | least V_DS - V_DSAT of the follower stack, 100 mV of signal | at least 50 | 277.22 | mV | ss_cold | 277.22 | 471.74 | met on the schematic | schematic |
 | DAC output rises with every code and half step | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
 | DAC output rises with every code and half step, in every sample of the mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic |
-| a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 161.36 | ns | ff_hot | 67.716 | 161.36 | missed on the schematic | schematic |
+| a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 383.42 | ns | ff_hot | 277.36 | 383.42 | missed on the schematic | extracted core |
 | deselected tone input at vi, 60 MHz | at least 60 | 139.82 | dB | ff_hot | 139.82 | 187.93 | met on the schematic | schematic |
 | deselected signal input at vi, 60 MHz | at least 60 | 139.43 | dB | ff_hot | 139.43 | 158.52 | met on the schematic | schematic |
-| change of the limiter path's load on bp between calibration and normal operation | at least -1.2, at most 1.2 | -0.25711 | fF | ff_hot | -0.25711 | -0.20493 | met on the schematic | schematic |
-| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.73603 | % | ff_hot | 0.53494 | 0.73603 | missed on the schematic | schematic |
-| notch frequency at the bottom of band 0: one search's 3-sigma offset and a step below 16 MHz | at most 14.8 | 13.549 | MHz | ff_hot | 11.157 | 13.549 | met on the schematic | schematic |
-| notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 27.431 | MHz | tt | 27.431 | 28.736 | met on the schematic | schematic |
-| least overlap of a band's top over the next band's bottom: twice one search's 3-sigma limiter offset | at least 15 | 17.198 | % | tt | 17.198 | 40.2 | met on the schematic | schematic |
-| largest step of w0 per whole code inside a band: the mean of A and B errs by up to half of it | at most 0.7 | 4.3503 | % | ss_cold | 1.1503 | 4.3503 | missed on the schematic | schematic |
+| change of the limiter path's load on bp between calibration and normal operation | at least -1.2, at most 1.2 | -0.10078 | fF | ff_hot | -0.10078 | -0.082293 | met on the schematic | schematic |
+| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.45381 | % | ff_hot | 0.38357 | 0.45381 | missed on the schematic | extracted core |
+| notch frequency at the bottom of band 0: one search's 3-sigma offset and a step below 16 MHz | at most 14.8 | 12.987 | MHz | ff_hot | 11.106 | 12.987 | met on the schematic | extracted core |
+| notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 26.552 | MHz | ff_hot | 26.552 | 28.394 | met on the schematic | extracted core |
+| least overlap of a band's top over the next band's bottom: twice one search's 3-sigma limiter offset | at least 15 | 17.075 | % | tt | 17.075 | 39.84 | met on the schematic | extracted core |
+| largest step of w0 per whole code inside a band: the mean of A and B errs by up to half of it | at most 0.7 | 3.0898 | % | ss_cold | 0.58693 | 3.0898 | missed on the schematic | extracted core |
 
 <!-- end of results -->
 
-The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 192,236 um2, and 6.8 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 2.70% at tt, 0.20% at ss_cold and 1.89% at ff_hot against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.28 MHz at tt, against 13.01 MHz on the schematic.
+The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 193,411 um2, and 6.96 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 2.39% at tt, 0.10% at ss_cold and 1.54% at ff_hot against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.74 MHz at tt. The fixed grounded MIMs are drawn smaller than they would be without wiring, by the 189 fF that the wiring adds to each bp net and the 59 fF it adds to each lp net, and lp's by the damping pair as well.
 
 ## Set-up
 
@@ -88,34 +88,34 @@ Three targets run outside CI: `make budget` writes the core budget table (`doc/b
 
 ## CPU
 
-One whole-circuit calibration at tt and 20 MHz (`make calibrate`) took 4.8 minutes in a run made while other simulations shared the machine. Its calibration transient resolves the flip-flop's edges with `trtol = 1` and a 1 ns step limit, and it stops when `cal_done` rises, 275 clock cycles after `cal_start`. The 200 mVpp interferer and the idle current come from a second, ordinary transient of the analog part at the kept code, and both transients use KLU. The 40 MHz clock pin is driven by a full-swing sine, because the pin feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
+One whole-circuit calibration at tt and 20 MHz (`make calibrate`) took 8.4 CPU-minutes on the extracted core in a run made while two other calibrations shared the machine, against 6.2 on the schematic. Its calibration transient resolves the flip-flop's edges with `trtol = 1` and a 1 ns step limit, and it stops when `cal_done` rises, 275 clock cycles after `cal_start`. The 200 mVpp interferer and the idle current come from a second, ordinary transient of the analog part at the kept code, and both transients use KLU. The 40 MHz clock pin is driven by a full-swing sine, because the pin feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
 
 The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 60 s, as a d_cosim run whose Icarus image could not be opened did, and starts it again, at most twice, reporting each restart in the run's `command.log`. A restarted run's time in the table includes the 60 s.
 
 The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with up to eight runs side by side on 8 cores, so a run takes longer there than alone, and the column sums to more than the CPU time that the run measured.
 
-The calibrate runs are the largest share. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest, and they still take more than the 6 minutes budgeted for one run (listed as `calibrate_cpu`). The first clean-clone CI run on the band netlist (commit fe9ec60) took 182.5 CPU-minutes, above the 180 allowed, mostly because the `bp_load` bench ran its three transients at a 10 ps step limit, 6.7 minutes each. At 50 ps and with KLU it gives the same figures to four digits, and the run named below took 156.9 CPU-minutes. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 30 s) and the `biquad` bench on the extracted core at the two ends of the range (about 4 minutes at three corners).
+The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest. The whole .ci/run on the commit named below took 265.9 CPU-minutes, and 232 in an earlier clean-clone run of the same benches on e20625d, above the 180 allowed, so CI on a 2-core machine would need more than two hours (listed as `ci_cpu`), and one calibrate run takes more than the 6 minutes budgeted (listed as `calibrate_cpu`). The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit 9ad3c62, whose .ci/run took 156.9 CPU-minutes (user and system) and 32 minutes on 8 cores.
+From the same clean-clone CI run on commit b93a1fd, whose .ci/run took 265.9 CPU-minutes (user and system) and 53 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 1.6 | 2.6 |
-| bp_load | 3 | 1.3 | 3.7 |
+| biquad | 3 | 2.6 | 4.8 |
+| bp_load | 3 | 1.1 | 3.4 |
 | buffer | 3 | 0.1 | 0.3 |
-| calibrate | 17 | 7.2 | 93.3 |
-| dac | 11 | 0.5 | 3.1 |
-| dac_step | 3 | 0.8 | 1.6 |
-| decision_noise | 3 | 1.0 | 1.6 |
-| gm_tuned | 3 | 0.6 | 1.9 |
+| calibrate | 17 | 12.2 | 159.0 |
+| dac | 11 | 1.1 | 7.3 |
+| dac_step | 3 | 0.9 | 2.2 |
+| decision_noise | 3 | 3.9 | 6.2 |
+| gm_tuned | 3 | 1.1 | 3.0 |
 | mux | 3 | 0.0 | 0.0 |
-| response | 3 | 7.9 | 14.5 |
-| stability | 3 | 8.0 | 12.8 |
-| startup | 3 | 0.3 | 0.7 |
-| tuning | 3 | 11.8 | 15.2 |
-| all | 61 | | 151.3 |
+| response | 3 | 11.1 | 21.8 |
+| stability | 3 | 10.6 | 17.3 |
+| startup | 3 | 0.4 | 1.1 |
+| tuning | 3 | 20.6 | 31.9 |
+| all | 61 | | 258.2 |
 
 <!-- end of cpu -->
 
