@@ -255,7 +255,8 @@ stands.
        The ``dac`` bench runs in a few minutes at every corner. Done.
      - ``dac`` bench: ``dac_monotonic`` at every corner and ``dac_monotonic_mismatch`` over
        the 8 samples of the mismatch run (both met); ``dac_step`` bench, ``dac_settle``
-       (met once 0.3 pF was placed at itune); the planted fault ``dac_steer_swapped``, caught
+       (met at 126 ns once 0.3 pF was placed at itune, then missed at 383 ns with the lp
+       damping capacitors, listed); the planted fault ``dac_steer_swapped``, caught
        by ``dac_monotonic``.
    * - C5
      - The bp and lp CM loops are coupled through the gm3 and gm4 tails. The phase margin

@@ -688,6 +688,30 @@ Passband of the extracted core
    bench then gave -1.97 dB at 5 MHz and -2.19 dB at 60 MHz at ss_cold (working-tree
    runs on the extracted core).
 
+Power over the limit on the extracted core
+   The clean-clone CI runs on e20625d and b93a1fd gave 5.03 mW at tt with the notch at
+   24 MHz, against 4.85 mW on the schematic before and the 5 mW limit. The extracted
+   core's tuning range at tt is 12.73 to 26.64 MHz, about 3% below the schematic's 13.01
+   to 27.43 MHz, so 24 MHz takes code 41 of band 3 and more tune current, and the DAC's
+   own cascode bias draws about 20 uA. Drawing the fixed grounded MIMs smaller (20.7 and
+   21.0 um) raised the range to 13.16 to 28.04 MHz at tt, but with the band then decided
+   at code 2 it put the 20 MHz calibrations at band bottoms (failure above), and it was
+   taken back before the band decision moved to code 6. Not fixed; listed.
+
+Start-up bench on the extracted core
+   The clean-clone CI run on e20625d could not measure ``bias_startup``: the bench read
+   the tune current from the core_bias diode by its schematic device name, which the
+   extracted netlist does not carry. The bench now reads it at the DAC's base switch,
+   which carries the whole tune current at code 0, and gave 2.88 us at tt and 3.59 us at
+   ss_cold in the run on b93a1fd.
+
+Extraction missing in a clean clone
+   The first clean-clone CI run on the folded extraction stopped in ``make extracted``,
+   because the core's own configuration named the folded netlist as its extraction, so
+   ``signoff extract`` looked for the file that it was about to produce. The core's
+   configuration now keeps Magic's netlist, and only the models configuration uses the
+   folded one.
+
 Extracted core too slow for the calibrations
    Magic writes each finger as its own transistor, about 1,150 in the core against
    about 330 instances in the schematic, and each is a full BSIM4 evaluation at every

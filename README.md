@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 21 December 2026 on commit b93a1fd (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the later commit changes only documents, the wording of the pending list and the titles of two plots). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone.
+From the clean-clone CI run of 21 December 2026 on commit b93a1fd (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the later commits change only documents, the wording of the pending list and the titles of two plots). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
