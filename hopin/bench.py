@@ -76,7 +76,7 @@ class Corner:
     def path(self, name):
         return os.path.join(self.folder, name)
 
-    def run(self, name, deck, timeout=1800, restarts=2):
+    def run(self, name, deck, restarts=2):
         """Run one deck in batch mode; any ngspice error or missing output fails.
 
         A co-simulation that does not start can leave ngspice waiting on its
@@ -91,7 +91,7 @@ class Corner:
             handle.write(deck)
         for attempt in range(restarts + 1):
             with open(log_path, "w") as log:
-                returncode = watch(["ngspice", "-b", deck_path], self.folder, log, timeout)
+                returncode = watch(["ngspice", "-b", deck_path], self.folder, log)
             if returncode is not None:
                 break
             if attempt == restarts:
@@ -120,12 +120,12 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-def watch(command, folder, log, timeout, stall=None, poll=None):
+def watch(command, folder, log, stall=None, poll=None):
     """Exit code of command, or None when it used no CPU for `stall` seconds."""
     stall = STALL if stall is None else stall
     poll = POLL if poll is None else poll
     process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    start = last_progress = time.monotonic()
+    last_progress = time.monotonic()
     last_cpu = 0.0
     while True:
         try:
@@ -143,10 +143,6 @@ def watch(command, folder, log, timeout, stall=None, poll=None):
             raise BenchError(f"the CPU time of {command[0]} cannot be read")
         if cpu > last_cpu:
             last_cpu, last_progress = cpu, now
-        if now - start > timeout:
-            process.kill()
-            process.wait()
-            raise BenchError(f"{command[0]} did not finish in {timeout} s")
         if now - last_progress > stall:
             process.kill()
             process.wait()

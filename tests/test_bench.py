@@ -10,14 +10,14 @@ from hopin import bench
 def test_watch_returns_exit_code(tmp_path):
     with open(tmp_path / "log", "w") as log:
         code = bench.watch([sys.executable, "-c", "sum(range(10**6)); raise SystemExit(3)"],
-                           str(tmp_path), log, timeout=60, stall=5, poll=0.1)
+                           str(tmp_path), log, stall=5, poll=0.1)
     assert code == 3
 
 
 def test_watch_reports_a_process_without_cpu(tmp_path):
     with open(tmp_path / "log", "w") as log:
         code = bench.watch([sys.executable, "-c", "import time; time.sleep(30)"],
-                           str(tmp_path), log, timeout=60, stall=1, poll=0.1)
+                           str(tmp_path), log, stall=1, poll=0.1)
     assert code is None
 
 
@@ -25,14 +25,8 @@ def test_watch_keeps_a_busy_process(tmp_path):
     busy = "import time\nend = time.monotonic() + 2\nwhile time.monotonic() < end: pass\n"
     with open(tmp_path / "log", "w") as log:
         code = bench.watch([sys.executable, "-c", busy], str(tmp_path), log,
-                           timeout=60, stall=1, poll=0.1)
+                           stall=1, poll=0.1)
     assert code == 0
-
-
-def test_watch_times_out(tmp_path):
-    busy = "while True: pass\n"
-    with open(tmp_path / "log", "w") as log, pytest.raises(bench.BenchError):
-        bench.watch([sys.executable, "-c", busy], str(tmp_path), log, timeout=1, stall=5, poll=0.1)
 
 
 def fake_ngspice(folder, body):
