@@ -75,11 +75,29 @@ CROSSING_BENCHES := gm_tuned biquad dac dac_step buffer mux startup tuning bp_lo
 CROSSING_OUT ?= build/signoff/crossings
 CORES ?= 2
 
-.PHONY: crossings range_end_mismatch
+.PHONY: crossings crossings_range range_end_mismatch
 crossings:
 	signoff validate $(CROSSING_CONFIG)
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 		-j $(CORES) --out $(CROSSING_OUT)
+
+# tuning range at every crossing of the supply and temperature ends, then a calibration at
+# each range end where it lies nearest the tone range (16 MHz at ff, 1.98 V, -40 C and 24 MHz
+# at ss, 1.62 V, 85 C)
+CROSSING_RANGE_CORNERS := tt_cold_low_supply,tt_cold_high_supply,tt_hot_low_supply,tt_hot_high_supply,\
+	ss_cold_high_supply,ss_hot,ss_hot_high_supply,ff_cold_low_supply,ff_cold_high_supply,ff_hot_low_supply
+CROSSING_RANGE_OUT ?= build/signoff/crossings_range
+
+crossings_range: rtl extracted
+	signoff validate $(CROSSING_CONFIG)
+	status=0; \
+	signoff sim $(CROSSING_CONFIG) tuning --corner $(CROSSING_RANGE_CORNERS) --samples 0 -j $(CORES) \
+		--out $(CROSSING_RANGE_OUT)/tuning || status=1; \
+	signoff sim $(CROSSING_CONFIG) calibrate --corner ff_cold_high_supply --at ftone=16e6 --samples 0 \
+		--out $(CROSSING_RANGE_OUT)/low_end || status=1; \
+	signoff sim $(CROSSING_CONFIG) calibrate --corner ss_hot --at ftone=24e6 --samples 0 \
+		--out $(CROSSING_RANGE_OUT)/high_end || status=1; \
+	exit $$status
 
 # mismatch calibrations at the range ends, samples 1 to 4 of the fixed seeds
 RANGE_END_SAMPLES ?= 4

@@ -7,7 +7,8 @@ passives (``ff_hot``). The supply and temperature ranges of the specification an
 kit's separate transistor and passive corners allow other pairings, and some of them
 move w0, the tuned current and the headroom further than either sign-off corner does. Each
 block's shortest bench is therefore run once at four crossing corners, outside CI, and
-judged by the project rows and the specification's rows of its bench. A fixed-seed mismatch run of the
+judged by the project rows and the specification's rows of its bench. The tuning range is
+run at every crossing of the supply and temperature ends as well. A fixed-seed mismatch run of the
 whole calibration at the two ends of the tone range is recorded here as well, because
 there the limiter offsets meet the margin at the end codes (design review, case E3).
 
@@ -47,18 +48,74 @@ Corners
      - 85
      - high
      - slow at the hot end
+   * - ``tt_cold_low_supply``
+     - tt
+     - 1.62
+     - -40
+     - nominal
+     - supply and temperature
+   * - ``tt_cold_high_supply``
+     - tt
+     - 1.98
+     - -40
+     - nominal
+     - supply and temperature
+   * - ``tt_hot_low_supply``
+     - tt
+     - 1.62
+     - 85
+     - nominal
+     - supply and temperature
+   * - ``tt_hot_high_supply``
+     - tt
+     - 1.98
+     - 85
+     - nominal
+     - supply and temperature
+   * - ``ss_cold_high_supply``
+     - ss
+     - 1.98
+     - -40
+     - high
+     - supply and temperature
+   * - ``ss_hot_high_supply``
+     - ss
+     - 1.98
+     - 85
+     - high
+     - supply and temperature
+   * - ``ff_cold_low_supply``
+     - ff
+     - 1.62
+     - -40
+     - low
+     - supply and temperature
+   * - ``ff_cold_high_supply``
+     - ff
+     - 1.98
+     - -40
+     - low
+     - supply and temperature
 
-Every crossing moves exactly one axis of a sign-off corner, and slow transistors are taken
-at the hot end as well as the cold one, because the tuning law names slow transistors
-with the hot end and the low supply as the far end of the tuning range. Combinations of
-two such moves are not run.
+Each of the first four crossings moves one axis of a sign-off corner, and slow transistors
+are taken at the hot end as well as the cold one, because the tuning law names slow
+transistors with the hot end and the low supply as the far end of the tuning range. The
+other eight complete the twelve crossings of 1.62 and 1.98 V with -40 and 85 C for each
+transistor corner, the passives following the transistors as in the sign-off corners
+(``ss_cold``, ``ff_hot``, ``ff_hot_low_supply`` and ``ss_hot`` are four of them). They are
+run for the tuning range and for a calibration at each range end. Crossings of passives
+against transistors that also move the supply or the temperature are not run.
 
 The corners are defined in ``benches/crossings.toml``, which includes the project's
-sign-off configuration and adds only the four corners. They must stay out of
+sign-off configuration and adds only the crossing corners. They must stay out of
 ``signoff/``, where every row would run at them in CI.
 
 Running
 -------
+
+``make crossings_range`` runs the ``tuning`` bench at the ten crossings that are not
+sign-off corners, then a calibration to 16 MHz at ``ff_cold_high_supply`` and one to
+24 MHz at ``ss_hot``, where the range ends lie nearest the tone range.
 
 ``make crossings`` runs the block benches ``gm_tuned``, ``biquad``, ``dac``,
 ``dac_step``, ``buffer``, ``mux``, ``startup``, ``tuning``, ``bp_load`` and the command
@@ -72,6 +129,92 @@ case, so the target makes ten calibrations. The samples are signoff's fixed seed
 and ``range_end_mismatch`` runs both cases before it does.
 
 Every figure below comes from the schematic netlists. No extracted layout is used.
+
+Supply and temperature crossings at ab18735
+-------------------------------------------
+
+The tuning runs and both calibrations of ``make crossings_range`` were made on commit
+ab18735, whose circuits are those of the clean-clone CI run on b93a1fd, three processes
+at a time, biquad core extracted. The ``ss_cold`` and ``ff_hot`` figures come from that CI
+run. The rows are ``tuning_low`` (at most 14.8 MHz at the bottom of band 0) and
+``tuning_high`` (at least 25.8 MHz at the top of band 3 with the half step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors
+     - Supply, V
+     - Temperature, C
+     - Bottom, MHz
+     - Top, MHz
+   * - tt
+     - 1.62
+     - -40
+     - 13.82
+     - 32.77
+   * - tt
+     - 1.98
+     - -40
+     - **15.96**
+     - 33.02
+   * - tt
+     - 1.62
+     - 85
+     - 9.80
+     - **21.25**
+   * - tt
+     - 1.98
+     - 85
+     - 11.44
+     - **23.43**
+   * - ss
+     - 1.62
+     - -40
+     - 11.11
+     - 28.39
+   * - ss
+     - 1.98
+     - -40
+     - 12.95
+     - 27.48
+   * - ss
+     - 1.62
+     - 85
+     - 8.36
+     - **18.61**
+   * - ss
+     - 1.98
+     - 85
+     - 9.70
+     - **20.20**
+   * - ff
+     - 1.62
+     - -40
+     - **17.28**
+     - 38.62
+   * - ff
+     - 1.98
+     - -40
+     - **19.83**
+     - 40.08
+   * - ff
+     - 1.62
+     - 85
+     - 10.85
+     - **23.46**
+   * - ff
+     - 1.98
+     - 85
+     - 12.99
+     - 26.55
+
+Both rows hold at four of the twelve crossings. A tone outside the range is kept at an
+end code. The calibration to 16 MHz at ff, 1.98 V, -40 C kept band 0, code 0 with the
+half step, whose notch lies 24.1% above the tone, with 7.4 dB of depth and 7.6 dB of
+rejection. The one to 24 MHz at ss, 1.62 V, 85 C kept the top code, 22.5% low, with
+5.6 dB of depth. Both took 275 cycles. The cause, and three attempts on the DAC's
+reference that did not close it, are in the failure log (Tuning range at the supply and
+temperature crossings).
 
 Crossings at 835e509
 --------------------

@@ -505,3 +505,27 @@ E2 and E4 in their first form, and the Fix column says where the circuit stands.
      - The ``biquad`` bench measures net alpha at both ends of every band. Built.
      - The ``biquad`` block bench, rows ``biquad_alpha_low`` and ``biquad_alpha_high``, at
        every corner, listed in ``signoff/pending``.
+
+Cases found on the drawn core
+-----------------------------
+
+These cases were found in runs of the drawn design after the reviews above, each with its
+failing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At the supply and temperature crossings the tuning range misses 16 or 24 MHz at 8 of
+       12: 19.83 MHz at the bottom at ff, 1.98 V, -40 C, 18.61 MHz at the top at ss,
+       1.62 V, 85 C.
+     - serious
+     - None yet: three reference attempts failed; a wider tuning law is needed.
+     - ``make crossings_range`` (``doc/crossings.rst``); ``crossing_range`` in
+       ``signoff/pending``.

@@ -664,6 +664,47 @@ Capacitor at the tune node
    kept. The pull of the common-mode loops on itune (design review, case C5) is not
    removed, so the margin depends on its size.
 
+Tuning range at the supply and temperature crossings
+   The ``tuning`` bench at the ten crossings of 1.62 and 1.98 V with -40 and 85 C that
+   are not sign-off corners (``make crossings_range`` on commit ab18735, extracted core,
+   passives following the transistors) met both range rows at two of them. The bottom
+   of band 0 lies at 19.83 MHz at ff, 1.98 V, -40 C and the top of band 3 at 18.61 MHz
+   at ss, 1.62 V, 85 C, against 14.8 and 25.8. A calibration to 16 MHz at the first kept
+   band 0, code 0 with the half step, 24.1% off the tone with 7.4 dB of depth, and one to
+   24 MHz at the second kept the top code, 22.5% off with 5.6 dB. The cause is the DAC's
+   reference, 2.25 times a threshold over poly less 1.25 times the beta multiplier. At
+   a held code its output falls 2.2 times from -40 to 85 C (17.3 to 7.8 uA at code 0,
+   tt, 1.62 V) and rises 15% from 1.62 to 1.98 V. Scratch decks that fed an ideal tune
+   current into the core, not committed, showed the rest. At a fixed current the core's
+   w0 still spans 1.80:1 over the twelve crossings (band 0 at 20 uA: 10.8 MHz at ss,
+   1.62 V, 85 C to 19.5 MHz at ff, 1.98 V, -40 C), mostly from the poly and MIM
+   corners, and it follows only the 0.26 power of the tune current. At ss, 1.98 V,
+   85 C, band 3 tops out at 24.0 MHz at any current up to 110 uA, because the NMOS
+   cascodes leave saturation. At a fixed temperature the reference does not fall from
+   ff to ss. The sign-off corners hold only because they pair slow transistors with the
+   cold end, where the reference's falling temperature curve makes up for them. Three
+   attempts were run with the same ``tuning`` deck cut to the two range ends, at all
+   twelve crossings. None was kept.
+
+   1. The DAC reference taken from the beta multiplier alone. The bottom of the range at
+      the four tt crossings then spans 11.4 to 13.5 MHz (1.18:1, against 1.63:1 before),
+      and the top 25.2 to 28.7 MHz. The slow corners topped out at 20.7 to
+      23.1 MHz, the fast ones started at 15.3 to 17.7 MHz, and ss_cold (21.0 MHz) and
+      ff_hot (16.9 MHz) lost their range rows.
+   2. A reference of 0.7 times the present one and 0.3 times the beta multiplier met 4 of
+      the 12 crossings, as the present one does, and ss_cold's top fell to 25.4 MHz.
+   3. The beta multiplier with a DAC base of 100 cells in place of 137, a current span of
+      4.5 in place of 3.5. All four tt crossings were met (11.4 to 13.4 and 26.3 to
+      30.2 MHz), but no slow or fast one, and ss_cold and ff_hot lost their rows.
+
+   With the two range margins (1.74:1) and the 1.8:1 spread of the core at a fixed
+   current, every crossing is held only by a range of about 3.1:1 at each corner,
+   against 2.0 to 2.6:1 today. Four bands with a 0.7% step and a 15% overlap give about
+   3.1:1 at most, so a wider range also needs larger band steps, a wider DAC span and
+   more headroom at the top current. That is a change of the tuning law and the drawn
+   core, which the plan's review has not seen. The rows stay listed under
+   ``crossing_range``.
+
 Extracted core
 --------------
 
