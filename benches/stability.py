@@ -1,17 +1,13 @@
-"""Loop gain of every common-mode and replica loop of the biquad, by Middlebrook's double injection."""
+"""Loop gain of every common-mode and replica loop of the biquad in the whole analog part, by Middlebrook's double injection."""
 
-import math
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from hopin import measure
+from hopin import measure, probe
 from hopin.loop import loop_gain, margin
 from hopin.bench import ROOT, BenchError, Corner, emit, main
-from hopin.tune import HOLD, band_pins, tune_bias
 
 # the ends of the tuning range: least capacitance at the top current, most at the bottom
 SETTINGS = {"top": (3, 63, 1), "bottom": (0, 0, 0)}
@@ -20,13 +16,15 @@ SETTINGS = {"top": (3, 63, 1), "bottom": (0, 0, 0)}
 def codes(corner):
     return tuple(SETTINGS)
 
-# loop name, the cell that holds the loop, the net to break, the instances that drive it
+# loop name, the cell that holds the loop in the schematic, the net to break, the instances
+# that drive it there; in the drawn core, the nets that only the drivers touch and whether
+# their gates on the net move with them
 LOOPS = (
-    ("cmfb_bp", "biquad", "cmbp", ("xcmfbbp",)),
-    ("cmfb_lp", "biquad", "cmlp", ("xcmfblp",)),
-    ("cmfb_sum", "biquad", "cmsum", ("xcmfbsum",)),
-    ("replica", "core_bias", "nload", ("xrepcas", "xrepncas")),
-    ("sum_replica", "core_bias", "snload", ("xsrepcas", "xsrepncas")),
+    ("cmfb_bp", "biquad", "cmbp", ("xcmfbbp",), ("xcmfbbp_sa", "xcmfbbp_sb", "xcmfbbp_cd"), True),
+    ("cmfb_lp", "biquad", "cmlp", ("xcmfblp",), ("xcmfblp_sa", "xcmfblp_sb", "xcmfblp_cd"), True),
+    ("cmfb_sum", "biquad", "cmsum", ("xcmfbsum",), ("xcmfbsum_sa", "xcmfbsum_sb", "xcmfbsum_cd"), True),
+    ("replica", "core_bias", "nload", ("xrepcas", "xrepncas"), ("xbias_ri", "xbias_rn"), False),
+    ("sum_replica", "core_bias", "snload", ("xsrepcas", "xsrepncas"), ("xbias_sri", "xbias_srn"), False),
 )
 
 SWEEP = "ac dec 20 100 10g"
@@ -89,9 +87,18 @@ class Cell:
         return "\n".join(lines)
 
 
-def probed_biquad(loop):
-    """biquad_probed, the biquad with one loop broken; its last two ports are the load and drive sides."""
-    _, owner, net, drivers = loop
+def probed_biquad(corner, loop):
+    """biquad_probed, the biquad with one loop broken; its last two ports are the load and drive sides.
+
+    The drawn core comes from the netlist that signoff hands the bench, flat, and its loop
+    is split at the pins of the devices that touch the driver's own nets. The schematic is
+    split at the driving instance.
+    """
+    _, owner, net, drivers, anchors, gates = loop
+    if "biquad" in corner.defined():
+        with open(corner.netlist) as handle:
+            lines = probe.subckt(handle.read(), "biquad")
+        return probe.break_net(lines, net, anchors, gates, "biquad_probed")
     biquad = Cell("biquad")
     if owner == "biquad":
         biquad.break_net(net, drivers)
@@ -114,36 +121,44 @@ def probed_biquad(loop):
     return child.text(owner + "_probed") + "\n\n" + biquad.text("biquad_probed")
 
 
-def instance_block(corner, tag, setting, extra, subckt="biquad_probed"):
-    """One biquad at one kept value, biased by its own bias cell and DAC, vi at vcm, sum and bp loaded."""
+def probed_analog():
+    """hopin_analog_probed: the whole analog part around biquad_probed, with its two probe ports."""
+    lines = probe.subckt(open(os.path.join(ROOT, "cells", "hopin_analog.spice")).read(), "hopin_analog")
+    uses = [index for index, line in enumerate(lines) if line.split()[-1:] == ["biquad"]]
+    if len(uses) != 1:
+        raise BenchError("hopin_analog: biquad is not used exactly once")
+    words = lines[uses[0]].split()
+    lines[uses[0]] = " ".join(words[:-1] + ["probe_load", "probe_drive", "biquad_probed"])
+    lines[0] = lines[0].replace("hopin_analog", "hopin_analog_probed", 1) + " probe_load probe_drive"
+    lines[-1] = ".ends hopin_analog_probed"
+    return "\n".join(lines)
+
+
+def instance_block(corner, tag, setting):
+    """The whole analog part at one kept value, its pins as in normal operation, outputs loaded."""
     band, code, half = SETTINGS[setting]
-    return f"""{tune_bias(tag, code, half, f"itune_{tag}", f"core_{tag}", f"cmfb_{tag}")}
-x{tag} vi vi sump_{tag} sumn_{tag} bpp_{tag} bpn_{tag} itune_{tag} core_{tag} cmfb_{tag} vcm
-+ qon qoff qon qoff qoff qon {band_pins(band)} vdd vss {extra} {subckt}
-cloadsp_{tag} sump_{tag} 0 100f
-cloadsn_{tag} sumn_{tag} 0 100f
-ctapbp_{tag} bpp_{tag} 0 10f
-ctapbn_{tag} bpn_{tag} 0 10f"""
-
-
-def supplies(corner, vcm_ac=""):
-    vdd = corner.vdd
-    return f"""vdd vdd 0 {vdd}
-vvss vss 0 0
-vref vcm 0 dc 0.5 {vcm_ac}
-vvi vi 0 dc 0.5
-vqon qon 0 {vdd}
-vqoff qoff 0 0"""
+    value = band << 6 | code
+    bits = " ".join("vdd" if value >> bit & 1 else "vss" for bit in range(8))
+    return f"""rinp_{tag} in_p_{tag} 0 50
+rinn_{tag} in_n_{tag} 0 50
+rtonep_{tag} tone_p_{tag} 0 50
+rtonen_{tag} tone_n_{tag} 0 50
+x{tag} in_p_{tag} in_n_{tag} tone_p_{tag} tone_n_{tag} out_p_{tag} out_n_{tag} vdd {bits}
++ {"vdd" if half else "vss"} vss vss vss vdd vss pd_{tag} vdd vss load_{tag} drive_{tag} hopin_analog_probed
+rloadp_{tag} out_p_{tag} 0 10k
+cloadp_{tag} out_p_{tag} 0 2p
+rloadn_{tag} out_n_{tag} 0 10k
+cloadn_{tag} out_n_{tag} 0 2p"""
 
 
 def loop_deck(corner, loop):
-    """Four copies of the broken biquad: each code with voltage and with current injection."""
+    """Four copies of the analog part with the loop broken: each code with voltage and with current injection."""
     name = loop[0]
     blocks, probes, analyses = [], [], []
     for code in codes(corner):
         for mode in ("v", "i"):
             tag = f"{mode}{code}"
-            blocks.append(instance_block(corner, tag, code, f"load_{tag} drive_{tag}"))
+            blocks.append(instance_block(corner, tag, code))
             probes.append(f"vprobe_{tag} load_{tag} drive_{tag} dc 0 ac {1 if mode == 'v' else 0}")
             probes.append(f"iprobe_{tag} 0 load_{tag} dc 0 ac {1 if mode == 'i' else 0}")
         analyses.append(f"let tv_{code} = -v(drive_v{code})/v(load_v{code})")
@@ -151,42 +166,17 @@ def loop_deck(corner, loop):
         table = corner.path(f"{name}_{code}.txt")
         analyses.append(f"wrdata {table} real(tv_{code}) imag(tv_{code}) real(ti_{code}) imag(ti_{code})")
     saves = " ".join(f"load_v{code} drive_v{code} i(vprobe_i{code})" for code in codes(corner))
-    return f"""biquad {name} loop broken at its driving pins
+    return f"""hopin analog, {name} loop broken at its driving pins
 {corner.includes(parents=[])}
-{probed_biquad(loop)}
-{HOLD}
-{supplies(corner)}
+{probed_biquad(corner, loop)}
+{probed_analog()}
+vdd vdd 0 {corner.vdd}
+vvss vss 0 0
 {chr(10).join(blocks)}
 {chr(10).join(probes)}
 .control
 set num_threads=1
 save {saves}
-{SWEEP}
-{chr(10).join(analyses)}
-.endc
-.end
-"""
-
-
-def peaking_deck(corner):
-    """The closed loops with the reference moved: common mode of bp, lp and sum against vcm."""
-    blocks, analyses = [], []
-    for code in codes(corner):
-        blocks.append(instance_block(corner, code, code, "", subckt="biquad"))
-        columns = []
-        for node in ("bp", "lp", "sum"):
-            plus, minus = (f"x{code}.{node}p", f"x{code}.{node}n") if node == "lp" else \
-                (f"{node}p_{code}", f"{node}n_{code}")
-            analyses.append(f"let cm_{node}_{code} = mag((v({plus}) + v({minus}))/2/v(vcm))")
-            columns.append(f"cm_{node}_{code}")
-        analyses.append(f"wrdata {corner.path('peaking_' + code + '.txt')} {' '.join(columns)}")
-    return f"""biquad common-mode response to the reference
-{corner.includes(parents=["biquad"])}
-{HOLD}
-{supplies(corner, "ac 1")}
-{chr(10).join(blocks)}
-.control
-set num_threads=1
 {SWEEP}
 {chr(10).join(analyses)}
 .endc
@@ -208,14 +198,6 @@ def run():
             if unity is not None:
                 emit(f"unity_{name}_{code}_mhz", unity / 1e6)
             margins.append(phase_margin)
-
-    corner.run("peaking", peaking_deck(corner))
-    for code in codes(corner):
-        rows = measure.read_table(corner.path(f"peaking_{code}.txt"), 6)
-        for column, node in ((1, "bp"), (3, "lp"), (5, "sum")):
-            response = rows[:, column]
-            emit(f"cm_peaking_{node}_{code}_db", 20 * math.log10(response.max() / response[0]))
-
     emit("phase_margin_deg", min(margins))
 
 
