@@ -71,7 +71,7 @@ layout_png:
 # block benches at the crossing corners, outside CI
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := ff_hot_low_supply,ff_hot_passives_high,ss_cold_passives_low,ss_hot
-CROSSING_BENCHES := gm_tuned biquad dac dac_step buffer mux startup tuning bp_load stability
+CROSSING_BENCHES := gm_tuned biquad dac dac_step buffer mux startup tuning bp_load stability cm_kick
 CROSSING_OUT ?= build/signoff/crossings
 CORES ?= 2
 

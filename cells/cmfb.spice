@@ -5,10 +5,10 @@ xtaila sa ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=
 xtailb sb ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult={2*units} m={2*units} ; matches taila
 
 * gate-only sensing
-xsensep other inp sa sa sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult={units} m={units} ; wide: the sense tail keeps its room at ss_cold
-xrefa ctrl ref sa sa sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult={units} m={units} ; matches sensep
-xsensen other inn sb sb sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult={units} m={units} ; matches sensep
-xrefb ctrl ref sb sb sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult={units} m={units} ; matches sensep
+xsensep other inp sa sa sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult={units} m={units} ; narrow: half the gm of w=12, so the sum loop keeps 45 degrees with the buffer on sum
+xrefa ctrl ref sa sa sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult={units} m={units} ; matches sensep
+xsensen other inn sb sb sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult={units} m={units} ; matches sensep
+xrefb ctrl ref sb sb sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult={units} m={units} ; matches sensep
 
 * diode loads
 xdcas ctrl ncas cd vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38 mult={units} m={units} ; copies the load cascode so the diode sits at the trim vds

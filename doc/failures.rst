@@ -197,6 +197,37 @@ Regenerative lp loop: smaller steps not kept
    * four cmfb units on bp in place of two: 24.9 degrees, and two on lp: 28.2;
    * sense devices of the bp cmfb twice as wide: 28.4 degrees.
 
+Common-mode loops with the output buffer on sum
+   The ``stability`` bench loaded sump and sumn with 100 fF in place of the output
+   buffer and built its loops from the schematic core, so neither the followers' load
+   nor the drawn core's wiring entered. It now breaks each loop in the extracted core
+   inside the whole analog part, with the buffer and its 2 pF and 10 kOhm loads on sum
+   and the taps on vi and bp. On the circuits of commit 83d9cd8 it gave 42.2 degrees at
+   tt in the sum loop (unity gain at 105 MHz, both code ends), 45.6 degrees at ss_cold in
+   the sum loop and 37.6 degrees there in the bp loop at the top of band 3. The sum
+   loop's second pole is its cmfb's control line, which drives the trim gates of 26
+   summer units from three cmfb diodes. Runs of the sum loop alone at tt, top of band 3:
+   two cmfb units in place of three gave 36.2 degrees, four 45.9 and six 50.3 (20 uA
+   more a unit); sense and reference pairs 6 um wide in place of 12 um gave 49.2
+   degrees, and 3 um wide 60.0 degrees, with 40 dB of loop gain against 44 dB. Every
+   cmfb now has 3 um pairs, at no current and with less gate load on bp, lp and sum. The
+   whole bench then gave 56.3 degrees at ss_cold (sum loop, the bp loop 59.4 at the top of
+   band 3) and 84.5 degrees at ff_hot, and at tt the sum loop 60.0 and the bp loop 82.6
+   degrees at the top of band 3. The sense tails keep 266 mV above V_DSAT at ss_cold
+   (343 mV with 12 um pairs). At ff_hot the sense devices sit at the edge of saturation
+   as they did with 12 um pairs (-13.8 and -15.6 mV against -12.7 and -31.9 mV in the
+   lp and sum cmfbs, schematic).
+
+   At eleven of the twelve crossing corners every loop then keeps at least 54.1 degrees.
+   At ss_cold_passives_low, at the top of band 3, the bench gave the bp loop 31.4 degrees
+   with 12 um pairs, and the lp loop a loop gain of -0.83 at DC, regenerative and short
+   of unity, which the margin reads as no crossing. A transient of the whole analog part
+   there with a 50 mV, 10 ns supply kick (``cm_kick`` bench) rang on: 0.36 V peak to peak
+   of bp common mode in the first 0.5 us after the kick and 0.39 V 2.5 us later. With
+   3 um pairs the bp and lp loops have 28.4 and 20.6 degrees there and the same kick
+   dies away from 111 mV to 0.23 mV. Those two margins stay listed as
+   ``crossing_stability``.
+
 Operating point at ss_cold, three attempts
    Every operating point of the biquad at ss_cold falls back to a transient one. The
    regenerative coupling through the gm3 and gm4 tails is the likely cause, since only
