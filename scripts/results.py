@@ -17,7 +17,7 @@ BEGIN = "<!-- results: written by scripts/results.py -->"
 END = "<!-- end of results -->"
 CONFIGS = ["signoff/hopin.limits.toml", "signoff/hopin.toml"]
 # benches that instantiate the biquad, which the models configuration takes from its extraction
-DRAWN = {"calibrate", "response", "stability", "startup", "biquad", "dac_step", "decision_noise", "tuning"}
+DRAWN = {"calibrate", "response", "passband", "stability", "startup", "biquad", "dac_step", "decision_noise", "tuning"}
 
 
 def sources():
