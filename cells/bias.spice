@@ -32,7 +32,8 @@ xvoffx vx enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xvoffk vkick enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the start-up quiet
 
 * dac current: 2.25 of the threshold reference less 1.25 of the beta multiplier
-* The difference rises at ss_cold and falls at ff_hot, against the way the tuned cells' gm and the capacitors move.
+* The difference falls about 2.2 times from -40 to 85 c and barely moves with the process at one temperature,
+* so it offsets slow transistors at the cold end against fast ones at the hot end.
 xvp3 dref vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 m=2 mult=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 2.25 of xvp1: 22.5 ua
 xbsub dref nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.25 of xn1: 12.5 ua
 xdref dref dref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the 10 ua difference

@@ -17,7 +17,7 @@ xgm2c bpn bpp bpp bpn itune pcas ncas nload cmbp qe4 qe4b vdd vss gm_tuned units
 * a large interferer. gm1, gm2, gmf and gms see equal swings at w0 and
 * compress alike. Twice the degeneration halves the cubic term, and a fifth
 * unit makes up most of the gm that it costs.
-xgm4 lpn lpp bpp bpn itune pcas ncas nload cmbp vdd vss vdd vss gm_tuned units=5 deg=2
+xgm4 lpn lpp bpp bpn itune4 pcas ncas nload cmbp vdd vss vdd vss gm_tuned units=5 deg=2
 
 * lowpass integrator
 xgm3 bpp bpn lpp lpn itune3 pcas ncas nload cmlp vdd vss vdd vss gm_tuned units=5 deg=2 ; as gm4
@@ -31,6 +31,13 @@ xtune3 itune itune3 vss sky130_fd_pr__res_high_po w=0.35 l=8.9 ; about 10 kohm: 
 xdamplpp lpp itune3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pf: 80 degrees at ss_cold, and w0 1.7 to 2.7% lower
 xdamplpn lpn itune3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; matches damplpp
 
+* bp common-mode damping
+* The same lead for the bp loop through gm4's tails, which lifts it from 38 to 52 degrees at
+* ss_cold at the top of band 3. With 0.1 pF the interferer cost 3 dB more rejection at ff_hot.
+xtune4 itune itune4 vss sky130_fd_pr__res_high_po w=0.35 l=8.9 ; as tune3
+xdampbpp bpp itune4 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; about 0.045 pf
+xdampbpn bpn itune4 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; matches dampbpp
+
 * summer
 xgmf vip vin sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=13
 xgms bpn bpp sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=13
@@ -38,12 +45,12 @@ xgms bpn bpp sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=13
 * sum load
 * A poly resistor loads the sum node in place of a gm_sum cell: it is quieter, and the gain
 * gmf times R holds over corners because the bias current is constant-gm on the same poly.
-xload sump sumn vss sky130_fd_pr__res_high_po w=2 l=30.5 ; about 4.4 kohm: gmf times r near 1.2, which centres the passband of the drawn core over corners
+xload sump sumn vss sky130_fd_pr__res_high_po w=2 l=32.3 ; about 4.7 kohm: gmf times r near 1.2, which centres the passband of the drawn core over corners and tones
 
 * common-mode feedback
 xcmfbbp bpp bpn vcm cmbp itune ncas vdd vss cmfb units=2
 xcmfblp lpp lpn vcm cmlp itune ncas vdd vss cmfb units=1
-xcmfbsum sump sumn vcm cmsum ib_cmfb sncas vdd vss cmfb units=3
+xcmfbsum sump sumn vcm cmsum ib_cmfb sncas vdd vss cmfb units=3 wsense=3
 
 * integrating capacitors, floating halves with plates swapped
 xleadbpa bpp bpa vss sky130_fd_pr__res_high_po w=5 l=2 ; lead against the cascode pole
@@ -60,8 +67,8 @@ xcaplpb lpb lpp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pf
 * through the tails of gm3 and gm4, and only grounded capacitance slows that coupling.
 * A small lead in series lifts net alpha at ff_hot, where the tails run at about half the
 * current of tt and the cascodes' lag sets the notch depth.
-xcapbpp bpp gbpp sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 ; 0.97 pf: with 0.19 pf of drawn wiring and the loads, band 3 near 2.1 pf a side
-xcapbpn bpn gbpn sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 ; as capbpp
+xcapbpp bpp gbpp sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; 0.93 pf: with 0.19 pf of drawn wiring, the loads and the damping pair, band 3 near 2.1 pf a side
+xcapbpn bpn gbpn sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; as capbpp
 xcaplpp lpp glpp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pf: lp carries 0.06 pf of wiring and the damping pair
 xcaplpn lpn glpn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; as caplpp
 xleadgbpp gbpp vss vss sky130_fd_pr__res_high_po w=40 l=1 ; about 10 ohm: 20 ohm cost tt more than it gave ff_hot

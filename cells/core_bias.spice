@@ -23,25 +23,25 @@ xpcfix pcas nfix vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 
 
 * nmos cascode bias
 xnctail ncas itune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=3 m=3 ; one tuned side
-xncfix ncas ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; fixed 5 ua lifts ncas at low codes
+xncfix ncas ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; fixed 5 ua lifts ncas at low codes
 xncdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a sixth of the cascode density
 
 * fixed bias
-xcore ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 ; same density as the tuning diode at mid code
+xcore ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 ; l = 1 in every ib_core mirror: the summer tails follow ib_core within 12% over the corners, against 28% at l = 0.5
 xcmfbdiode ib_cmfb ib_cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 ; same density as the tuning diode at mid code
-xfixtail nfix ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 5 ua
+xfixtail nfix ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 5 ua
 xfixdiode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirrors 5 ua into the pcas fixed share
 
 * summer bias
-xsreptail srt ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=6 m=6 ; three summer sides: charges the summer load gates within start-up
+xsreptail srt ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=6 m=6 ; three summer sides: charges the summer load gates within start-up
 xsrepin sri vcm srt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 ; copies the summer input
 xsrepcas snload spcas sri sri sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 ; copies the summer cascode
 xsrepncas snload sncas srn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 ; copies the summer nmos cascode
 xsrepload srn snload vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=3 m=3 ; whole load of one side
-xspctail spc ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 ; one summer side
+xspctail spc ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 ; one summer side
 xspcref vss vcm spc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; source sits where the input sources sit
-xspcdiode spcas spcas spc spc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets summer input vds near vdsat plus 90 mv
+xspcdiode spcas spcas spc spc sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; holds the summer input pair 0 to 30 mv above vdsat: more margin moves gms against gmf, and net alpha with it
 xspcsink spcas nfix vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=1 ad=0.226 as=0.226 pd=2.14 ps=2.14 ; 2.4 ua from the fixed mirror
-xsnctail sncas ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 ; one summer side
+xsnctail sncas ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 ; one summer side
 xsncdiode sncas sncas vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; sets the load vds near vdsat plus 60 mv
 .ends core_bias

@@ -1,8 +1,8 @@
 .subckt gm_sum inp inn outp outn ptail pcas ncas nload ncm vdd vss units=1
 
 * split tails
-xtailp sp ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult={2*units} m={2*units} ; 10 ua a side
-xtailn sn ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult={2*units} m={2*units} ; matches tailp
+xtailp sp ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult={2*units} m={2*units} ; 10 ua a side
+xtailn sn ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult={2*units} m={2*units} ; matches tailp
 
 * input pair and degeneration
 * Bodies go to vdd for the same reason as in gm_tuned: room for the cascode at ff_hot.

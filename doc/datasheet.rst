@@ -22,10 +22,12 @@ cells a code in the first eighth and one cell more a code in each eighth after i
 the relative step of w0 stays nearly the same from the bottom of a band to its top. The
 DAC sets the tail current of every tuned transconductor. The degenerated cells give gm roughly as the 0.25 to 0.4
 power of their tail current, so a band spans about 1.35:1 of w0 and neighbouring bands
-overlap by about 17%. The DAC's reference falls with the process corner (a
-threshold-over-resistor current less part of the beta-multiplier current), which
-steepens the cell law at the fast corner. The phase of bp against vi crosses zero at w0
-for every Q, and the calibration locks that crossing.
+overlap by about 17%. The DAC's reference is a threshold-over-resistor current less
+part of the beta-multiplier current. It falls about 2.2 times from -40 to 85 C and rises
+with the supply, and at one temperature it barely moves with the process, so the slow
+cold corner and the fast hot corner land on nearly the same range while other pairings
+of process, supply and temperature do not (Operating conditions). The phase of bp
+against vi crosses zero at w0 for every Q, and the calibration locks that crossing.
 
 Operation
 ---------
@@ -42,6 +44,16 @@ step carries S & 1. Averaging the two searches cancels the limiters' offsets and
 mismatch, and choosing the band first keeps both searches in one band, where the law is
 monotonic. The limiters are then switched off, the signal input is selected and
 ``cal_done`` rises, 275 clock cycles after the accepted ``cal_start``.
+
+The kept code is held until the next calibration. It is not corrected for temperature
+or supply. In the crossing runs of ``doc/crossings.rst``, w0 at the bottom of band 0 at
+tt falls by 29% from -40 to 85 C and rises by 15% from 1.62 to 1.98 V, so the notch
+moves when either changes after a calibration, and the IP must be calibrated again.
+
+The FSM has no power-on reset of its own. It is reset only while ``enable`` is low, so
+``enable`` must be held low while vdd comes up. With ``enable`` high from power-up the
+FSM starts in an arbitrary state: it can raise ``cal_done`` with a code that no
+calibration set, and it can miss a ``cal_start``.
 
 .. list-table::
    :header-rows: 1
@@ -83,13 +95,17 @@ Pins
      - 40 MHz calibration clock
    * - enable
      - in
-     - high runs the IP; low powers every bias down and holds the FSM in reset
+     - high runs the IP; low powers every bias down and holds the FSM in reset; must be
+       low while vdd comes up
    * - cal_start
      - in
      - a rising edge starts a calibration
    * - q1, q0
      - in
-     - Q of 0.5, 1, 2, 4 for 00, 01, 10, 11
+     - nominal Q of 0.5, 1, 2, 4 for 00, 01, 10, 11, set by unit count; the integrators'
+       excess phase raises the upper settings (0.51, 1.05, 2.15 and 4.54 at tt, band 1,
+       code 32, from the bandwidth of bp in a scratch .ac of the analog part, extracted
+       core)
    * - cal_done
      - out
      - high from the end of a calibration to the next accepted cal_start or enable low
@@ -99,6 +115,32 @@ Pins
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - supply vdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - reference tone
+     - 16 to 24 MHz, 400 mVpp differential
+   * - calibration clock
+     - 40 MHz
+   * - output load
+     - 2 pF and 10 kOhm per side to vss
+
+The tuning range covers 16 to 24 MHz, with one search's offset and a step to spare at
+each end, at the three sign-off corners. It does not at 8 of the 12 crossings of the
+supply and temperature ends with typical, slow and fast transistors: at fast
+transistors, 1.98 V and -40 C the lowest notch lies at 19.8 MHz, and at slow
+transistors, 1.62 V and 85 C the highest at 18.6 MHz (``doc/crossings.rst``). A tone
+outside the range is kept at an end code, and the notch misses it.
 
 Blocks
 ------

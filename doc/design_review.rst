@@ -506,6 +506,58 @@ E2 and E4 in their first form, and the Fix column says where the circuit stands.
      - The ``biquad`` block bench, rows ``biquad_alpha_low`` and ``biquad_alpha_high``, at
        every corner, listed in ``signoff/pending``.
 
+Review of the drawn core
+------------------------
+
+The drawn design was reviewed once more against its own figures, by a reviewer who read
+the cells, the FSM, the main benches and the failure log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Net alpha rises by 2.5 to 3% over each band, so a tone just above a band switch
+       keeps a low DAC code where alpha is large (26.5 dB at ff_hot, band 3, code 3 with
+       the half step, before the band trial moved to code 6).
+     - serious
+     - Net alpha at most 0.4% at every band end in the tuned cell (gm/go at least 62 dB, a
+       lead that tracks 1/gm). Not met yet.
+     - ``biquad_alpha_low`` and ``biquad_alpha_high`` rows, listed in ``signoff/pending``.
+       Depth and rejection rows at 16 and 24 MHz are not built yet.
+   * - F2
+     - The calibrated-frequency rows pass only because a transient has no noise: 0.38 to
+       0.45% rms a decision leaves about 0.65% of error at one sigma.
+     - serious
+     - Decision noise at most 0.15% rms after the mean of A and B, at the source first.
+       Not met yet.
+     - ``decision_noise`` row, listed in ``signoff/pending``.
+   * - F3
+     - The overlap row measures a band's top against code 0 of the next band, while the
+       FSM switches bands at its band-trial code (6).
+     - serious
+     - Measure the overlap from the band-trial code of the next band. Not built yet.
+     - None yet.
+   * - F4
+     - Every operating point at ss_cold falls back to ngspice's transient solution, and
+       some half steps there read as jumps in w0.
+     - serious
+     - Solve each ss_cold point from nodesets approached from both sides and find the
+       cause. Not done yet.
+     - ``tuning_step`` at ss_cold, listed in ``signoff/pending``.
+   * - F5
+     - No bench runs a Q setting other than Q = 1. At q = 00 four more gm2 units load bp
+       and the bp common-mode loop drives 21 units.
+     - moderate
+     - Tuning and stability benches at q = 00 and 11, and a calibration at Q = 0.5 and 4.
+       Not built yet.
+     - None yet.
+
 Cases found on the drawn core
 -----------------------------
 
@@ -529,3 +581,18 @@ failing run.
      - None yet: three reference attempts failed; a wider tuning law is needed.
      - ``make crossings_range`` (``doc/crossings.rst``); ``crossing_range`` in
        ``signoff/pending``.
+   * - S2
+     - The stability bench loaded sum with 100 fF and used the schematic core. With the
+       buffer and the drawn core, the sum loop had 42.2 degrees at tt and the bp loop
+       37.6 at ss_cold.
+     - serious
+     - 3 um sense pairs in the sum cmfb; a lead on the bp loop through gm4's tails.
+     - ``loop_stability`` row (``stability`` bench on the extracted core in the whole
+       analog part); ``cm_kick`` at the crossings.
+   * - S3
+     - With the notch calibrated to 16 MHz the passband at ss_cold is -2.12 dB at 5 MHz:
+       the summer's short tails lose a third of their current at 1.62 V.
+     - moderate
+     - Every ib_core mirror at L = 1 um, the summer cascode bias redrawn.
+     - Rows ``passband_5mhz_tone_ends`` and ``passband_60mhz_tone_ends`` (``passband``
+       bench, 16 and 24 MHz).

@@ -204,29 +204,44 @@ Common-mode loops with the output buffer on sum
    inside the whole analog part, with the buffer and its 2 pF and 10 kOhm loads on sum
    and the taps on vi and bp. On the circuits of commit 83d9cd8 it gave 42.2 degrees at
    tt in the sum loop (unity gain at 105 MHz, both code ends), 45.6 degrees at ss_cold in
-   the sum loop and 37.6 degrees there in the bp loop at the top of band 3. The sum
-   loop's second pole is its cmfb's control line, which drives the trim gates of 26
-   summer units from three cmfb diodes. Runs of the sum loop alone at tt, top of band 3:
-   two cmfb units in place of three gave 36.2 degrees, four 45.9 and six 50.3 (20 uA
-   more a unit); sense and reference pairs 6 um wide in place of 12 um gave 49.2
-   degrees, and 3 um wide 60.0 degrees, with 40 dB of loop gain against 44 dB. Every
-   cmfb now has 3 um pairs, at no current and with less gate load on bp, lp and sum. The
-   whole bench then gave 56.3 degrees at ss_cold (sum loop, the bp loop 59.4 at the top of
-   band 3) and 84.5 degrees at ff_hot, and at tt the sum loop 60.0 and the bp loop 82.6
-   degrees at the top of band 3. The sense tails keep 266 mV above V_DSAT at ss_cold
-   (343 mV with 12 um pairs). At ff_hot the sense devices sit at the edge of saturation
-   as they did with 12 um pairs (-13.8 and -15.6 mV against -12.7 and -31.9 mV in the
-   lp and sum cmfbs, schematic).
+   the sum loop and 37.6 degrees there in the bp loop at the top of band 3.
 
-   At eleven of the twelve crossing corners every loop then keeps at least 54.1 degrees.
-   At ss_cold_passives_low, at the top of band 3, the bench gave the bp loop 31.4 degrees
-   with 12 um pairs, and the lp loop a loop gain of -0.83 at DC, regenerative and short
-   of unity, which the margin reads as no crossing. A transient of the whole analog part
-   there with a 50 mV, 10 ns supply kick (``cm_kick`` bench) rang on: 0.36 V peak to peak
-   of bp common mode in the first 0.5 us after the kick and 0.39 V 2.5 us later. With
-   3 um pairs the bp and lp loops have 28.4 and 20.6 degrees there and the same kick
-   dies away from 111 mV to 0.23 mV. Those two margins stay listed as
-   ``crossing_stability``.
+   The sum loop's second pole is its cmfb's control line, which drives the trim gates of
+   26 summer units from three cmfb diodes. Runs of the sum loop alone at tt, top of band
+   3: two cmfb units in place of three gave 36.2 degrees, four 45.9 and six 50.3 (20 uA
+   more a unit); sense and reference pairs 6 um wide in place of 12 um gave 49.2 degrees,
+   and 3 um wide 60.0 degrees, with 40 dB of loop gain against 44 dB.
+
+   Narrower pairs in every cmfb (commit 3fd5849) also lifted the bp loop to 59.4 degrees
+   at ss_cold, but they cost the notch. Calibrations at 20 MHz gave 34.3 dB of depth and
+   32.8 dB of rejection at ff_hot and 34.4 and 34.0 dB at ss_cold, against 35. The sense
+   pairs load bp and lp through their source nodes, and that load is a term of net alpha.
+   Each attempt on the bp cmfb alone failed the same way or worse: 3 um pairs gave
+   34.9 and 35.2 dB of depth with 33.1 and 32.6 dB of rejection (ff_hot, ss_cold); 6 um
+   by 1 um pairs 31.3 and 29.4 dB; diodes twice as wide moved its equilibrium so far
+   that the loop lost its gain and the calibration at ff_hot kept 17.2 dB. Only the sum
+   cmfb keeps the 3 um pairs, because the sum node does not enter net alpha.
+
+   The bp loop got the lead that the lp loop already has: two MIMs from bpp and bpn to a
+   tail line of gm4's own, joined to itune through about 10 kOhm, with the grounded bp
+   MIMs smaller by the same capacitance. With 7 by 7 um (about 0.1 pF) the bp loop had
+   66.8 degrees at ss_cold, but with the grounded MIMs unchanged the 20 MHz tone moved to
+   the bottom of band 3 at tt, where net alpha is large (34.6 dB of depth); with them
+   reduced the interferer cost 2.9 dB at ff_hot (33.7 dB of rejection) and the rejection
+   run at ss_cold found no operating point. With 4.5 by 4.5 um (about 0.045 pF) the bp
+   loop has 52.2 degrees at ss_cold at the top of band 3, and the calibrations gave
+   37.3, 44.8 and 42.3 dB of depth and 36.4, 43.8 and 38.5 dB of rejection at ff_hot,
+   ss_cold and tt. That is kept.
+
+   At the twelve crossing corners, with 3 um pairs in every cmfb, every loop kept at least
+   54.1 degrees except at ss_cold_passives_low. There, at the top of band 3, the bench had
+   given the bp loop 31.4 degrees with 12 um pairs and the lp loop a regenerative loop
+   gain of -0.83 at DC, short of unity, which the margin reads as no crossing. A transient
+   of the whole analog part there with a 50 mV, 10 ns supply kick (``cm_kick`` bench)
+   rang on, with 0.36 V peak to peak of bp common mode in the first 0.5 us after the kick
+   and 0.39 V 2.5 us later. With 3 um pairs the bp and lp loops had 28.4 and 20.6 degrees
+   there, and the kick died away to 0.56 mV. The final circuit's figures at the crossings
+   are in ``doc/crossings.rst``.
 
 Operating point at ss_cold, three attempts
    Every operating point of the biquad at ss_cold falls back to a transient one. The
@@ -759,6 +774,49 @@ Passband of the extracted core
    and the same
    bench then gave -1.97 dB at 5 MHz and -2.19 dB at 60 MHz at ss_cold (working-tree
    runs on the extracted core).
+
+Passband with the notch at 16 MHz
+   The ``passband`` bench, which picks the code by the calibration's own phase criterion
+   at each tone, gave -2.12 dB at 5 MHz and -2.01 dB at 60 MHz at ss_cold with the notch
+   at 16 MHz, and -2.48 dB at 60 MHz with it at 24 MHz (circuits of 83d9cd8, extracted
+   core), against -2.0 dB. A scratch deck of the analog part at band 1, code 32 (not
+   committed, schematic) split the loss at 5 MHz: the summer gave +0.63, -0.74 and
+   +0.77 dB at tt, ss_cold and ff_hot, the followers -0.69, -1.01 and -0.62 dB. Each
+   summer side carried 137.7, 56.5 and 262 uA, 1.06, 0.72 and 1.27 times 13 copies of
+   ib_core. The tails, 0.5 um long, sit at about 0.4 V of V_DS at ss_cold and 0.75 V at
+   ff_hot, against a V_SG near 0.7 V on the ib_core diode, and their output conductance
+   turns that into current. ib_core itself follows the beta multiplier, which keeps the
+   lvt pair's gm near 1/R of the poly at every corner, but only if the mirror copies it.
+   The gmf input pair sat 8.7, 37.7 and -28.9 mV above V_DSAT, at the edge of saturation
+   as set by the spcas replica. Three attempts, schematic runs of the scratch deck and
+   the ``biquad`` bench:
+
+   1. Every ib_core mirror (diode, summer tails and replicas, and the fixed shares of
+      the tuned cells' cascode bias) 20 um by 1 um in place of 10 by 0.5 um, and the
+      spcas diode 0.5 um wide, which puts the input pair 83 to 87 mV above V_DSAT. The
+      summer gain spread fell from 1.65 to 1.17 dB over the three corners, but net alpha
+      at ff_hot rose from 4.02 to 5.31% at the band bottoms. The summer's two inputs sit
+      at different common modes (vi from the mux, bp from its cmfb), and moving the pair
+      out of the saturation edge moves gms against gmf. Not kept, because it worsens a
+      listed row by more than a tenth. Drawn, the 20 um tails also broke Magic's
+      latch-up rule LU.3 (P-diffusion more than 15 um from an N-tap).
+   2. The same with the spcas diode 0.7 um wide (pair 24 to 43 mV above V_DSAT): net
+      alpha 4.62% at ff_hot, 15% worse. Not kept.
+   3. Every ib_core mirror 10 um by 1 um, which keeps the current density, and the spcas
+      diode 0.8 um wide, which holds the pair where it was (14.4, 25.6 and -0.3 mV). The
+      summer tails then carry 1.00, 0.88 and 1.05 times 13 copies of ib_core. Net alpha
+      4.21% and 3.84% (4.02% and 3.78% before), the gm_tuned rows unchanged at their
+      listed corners. Kept. On the extracted core the ``passband`` bench then gave
+      -1.93 dB at 5 MHz at ss_cold (16 MHz), and every gain 0.3 to 0.5 dB lower at tt
+      and ff_hot, because the tails now carry less there.
+
+   The summer's load, whose value only sets the centre, is 4.7 kOhm (32.3 um) in place of
+   4.4 kOhm, 0.46 dB more gain. The ``passband`` bench then gave -1.48 and -1.45 dB at
+   5 and 60 MHz at ss_cold with the notch at 16 MHz, -1.24 and -1.91 dB at 24 MHz, and at
+   most +0.30 dB (tt, 60 MHz, notch at 16 MHz). The ``response`` bench at 20 MHz gave
+   -1.31 and -1.61 dB at ss_cold, output noise 491.1 uV at tt (482.2 before) and HD3
+   -46.1 dBc at ss_cold (-46.6 before), all on the extracted core. The drawn core grew
+   from 193,411 to 221,520 um2 with the longer devices.
 
 Power over the limit on the extracted core
    The clean-clone CI runs on e20625d and b93a1fd gave 5.03 mW at tt with the notch at

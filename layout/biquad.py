@@ -351,8 +351,8 @@ SPINE = 400
 WIDE = 2000             # vdd and vss spines
 
 # capacitors that close the lp stack, and the rail of their lower plates
-DAMP_ROLES = {"lp": ["damp"]}
-DAMP_RAILS = {"itune3"}
+DAMP_ROLES = {"lp": ["damp"], "bp": ["damp"]}
+DAMP_RAILS = {"itune3", "itune4"}
 
 LEFT = {"bp": "bpn", "lp": "lpn", "vi": "vip", "sum": "sumn"}
 RIGHT = {"bp": "bpp", "lp": "lpp", "vi": "vin", "sum": "sump"}
@@ -406,7 +406,7 @@ def core(layout, flat, subckt):
     # the side whose signal takes the met1 jog where a pair swaps tracks (alternated between bands)
     specs = [
         ("gm34", cmfb_rows(flat, ["cmfblp"]) + gm_bank(flat, ["gm3", "gm4"]) +
-         [Row("down", center=[Segment("res", None, [resistor(flat["tune3"])])])], ["bp", "lp"], False, ["lp"], "left"),
+         [Row("down", center=[Segment("res", None, [resistor(flat["tune3"]), resistor(flat["tune4"])])])], ["bp", "lp"], False, ["lp"], "left"),
         ("gm2", cmfb_rows(flat, ["cmfbbp"]) + gm_bank(flat, ["gm2", "gm2a", "gm2b", "gm2c"]), ["bp"], False, ["bp"],
          "right"),
         ("gm1", gm_bank(flat, ["gm1", "gm1a", "gm1b", "gm1c"]), ["bp", "vi"], False, [], "left"),
