@@ -1,4 +1,7 @@
-"""Passband, noise and distortion at the code that the calibration criterion picks by .ac."""
+"""Passband, noise and distortion at the code that the calibration criterion picks by .ac.
+
+With --gains the bench stops after the passband gains, for the tones across the range.
+"""
 
 import os
 import sys
@@ -23,6 +26,8 @@ def run():
     emit("depth_db", figures["depth_db"])
     emit("gain_5mhz_db", figures["gain_5mhz_db"])
     emit("gain_60mhz_db", figures["gain_60mhz_db"])
+    if "--gains" in sys.argv[1:]:
+        return
     emit("noise_uvrms", output_noise(corner, "response_noise", code, half) * 1e6)
     emit("hd3_dbc", distortion(corner, "response_hd3", code, half))
 

@@ -174,8 +174,9 @@ Blocks
        grounded behind a 10 Ohm lead (drawn smaller by the wiring of its node), and three
        switched grounded groups (0.45, 0.39 and 0.34 pF) for the bands. gm3 and gm4, which
        alone set w0, are five units each at twice the degeneration of the others, so that
-       a large interferer moves the notch less. Two 0.1 pF MIMs from lpp and lpn to gm3's
-       own tail line, joined to itune through about 10 kOhm, damp the lp common-mode loop.
+       a large interferer moves the notch less. Two 0.16 pF MIMs from lpp and lpn to gm3's
+       own tail line, joined to itune through about 20 kOhm, damp the lp common-mode loop,
+       and two 0.045 pF MIMs from bpp and bpn to gm4's, through about 10 kOhm, the bp loop.
        The core is drawn by ``layout/biquad.py``
    * - mux
      - AC coupling of the signal and the tone (with its 16 dB divider), NMOS pass gates

@@ -263,8 +263,8 @@ stands.
        is 38.7 degrees at ss_cold at the top code, and ngspice falls back to a transient
        operating point there (``stability`` bench).
      - serious
-     - Two MIMs of about 0.1 pF from lpp and lpn to a tail line of gm3's own, joined to
-       itune through about 10 kOhm, feed the lp common mode to gm3's tails as a local lead
+     - Two MIMs of about 0.16 pF from lpp and lpn to a tail line of gm3's own, joined to
+       itune through about 20 kOhm, feed the lp common mode to gm3's tails as a local lead
        (failure log, lp common-mode loop at ss_cold). The least margin at ss_cold is now
        60.8 degrees (schematic, ``stability`` bench). The coupling itself is through the
        tails' output conductance at 0.15 V of V_DS, and the DC operating point at ss_cold
@@ -573,7 +573,7 @@ failing run.
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - G1
      - At the supply and temperature crossings the tuning range misses 16 or 24 MHz at 8 of
        12: 19.83 MHz at the bottom at ff, 1.98 V, -40 C, 18.61 MHz at the top at ss,
        1.62 V, 85 C.
@@ -581,15 +581,13 @@ failing run.
      - None yet: three reference attempts failed; a wider tuning law is needed.
      - ``make crossings_range`` (``doc/crossings.rst``); ``crossing_range`` in
        ``signoff/pending``.
-   * - S2
-     - The stability bench loaded sum with 100 fF and used the schematic core. With the
-       buffer and the drawn core, the sum loop had 42.2 degrees at tt and the bp loop
-       37.6 at ss_cold.
+   * - G2
+     - With the buffer and the drawn core, the sum loop had 42.2 degrees (tt) and bp 37.6
+       (ss_cold); bp and lp rang at ss with low passives.
      - serious
-     - 3 um sense pairs in the sum cmfb; a lead on the bp loop through gm4's tails.
-     - ``loop_stability`` row (``stability`` bench on the extracted core in the whole
-       analog part); ``cm_kick`` at the crossings.
-   * - S3
+     - 3 um sum cmfb pairs; leads on bp and lp through gm4's and gm3's tail lines.
+     - ``loop_stability`` row on the extracted core; ``cm_kick`` at the crossings.
+   * - G3
      - With the notch calibrated to 16 MHz the passband at ss_cold is -2.12 dB at 5 MHz:
        the summer's short tails lose a third of their current at 1.62 V.
      - moderate

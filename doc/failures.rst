@@ -240,8 +240,29 @@ Common-mode loops with the output buffer on sum
    of the whole analog part there with a 50 mV, 10 ns supply kick (``cm_kick`` bench)
    rang on, with 0.36 V peak to peak of bp common mode in the first 0.5 us after the kick
    and 0.39 V 2.5 us later. With 3 um pairs the bp and lp loops had 28.4 and 20.6 degrees
-   there, and the kick died away to 0.56 mV. The final circuit's figures at the crossings
-   are in ``doc/crossings.rst``.
+   there, and the kick died away to 0.56 mV.
+
+   With the 12 um pairs back in the bp and lp cmfbs and the bp lead (commit 93c10b1), the
+   bp and lp common modes at ss_cold_passives_low oscillated again, at 12 to 14 MHz and
+   without a kick: 0.16 V peak to peak on bp and 0.29 V on lp from 0.5 us on, and the
+   bench gave the bp and lp loops 6.8 and 5.5 degrees at the top of band 3. Every other
+   crossing kept at least 58 degrees. Copies of the ``cm_kick`` deck with the extracted
+   core edited in place (not committed) tried:
+
+   1. The bp lead 7 by 7 um: the ringing grew from 3 to 9 mV.
+   2. 50 fF from each bp and lp net to its cmfb's control line: it decayed, but to 14 mV
+      after 2.5 us; on bp alone the common modes latched at 0.29 and 0.88 V.
+   3. The lp lead 8 by 8 um: the ringing grew; 8.5 um decayed by about 2 each 0.25 us, and
+      9 um by about 3. With 9 um the live rejection at ss_cold fell from 43.8 to 41.2 dB.
+   4. gm3's and gm4's lines joined to itune through about 20 kOhm in place of 10: the lead
+      then acts below the ringing frequency, and with the 7 um lp lead the ringing decayed
+      by about 2 each 0.25 us; 50 kOhm left it ringing.
+
+   Kept: the lp lead 9 by 9 um (grounded lp MIMs 21.5 um in place of 22.2) and gm3's line
+   at about 20 kOhm; the ringing at ss_cold_passives_low decays by about ten each 0.25 us,
+   and the calibrations at 20 MHz gave 37.7, 44.0 and 35.7 dB of rejection at tt, ss_cold
+   and ff_hot, against 38.5, 43.8 and 36.4 before (working-tree runs, extracted core).
+   The margin there stays small; its figure is in ``doc/crossings.rst``.
 
 Operating point at ss_cold, three attempts
    Every operating point of the biquad at ss_cold falls back to a transient one. The

@@ -68,6 +68,8 @@ From the clean-clone CI run of 21 December 2026 on commit b93a1fd (.ci/run, sign
 
 <!-- end of results -->
 
+The calibrated notch frequency (`notch_frequency`) is met in noiseless transients only, because ngspice's devices are silent in transient. With the decision noise that `signoff/pending` lists (0.38 to 0.45% rms a phase decision), some calibrations keep a notch more than 0.5% from the tone at every corner. The rejection rows (`function`, `function_typical`) and design review case C1 measure a 200 mVpp differential interferer alone at the tone. A passband signal present at the same time lowers the rejection (REJECTION_CASE).
+
 The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 193,411 um2, and 6.96 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 2.39% at tt, 0.10% at ss_cold and 1.54% at ff_hot against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.74 MHz at tt. The fixed grounded MIMs are drawn smaller than they would be without wiring, by the 189 fF that the wiring adds to each bp net and the 59 fF it adds to each lp net, and lp's by the damping pair as well.
 
 ## Set-up
