@@ -27,14 +27,14 @@ xgm3 bpp bpn lpp lpn itune3 pcas ncas nload cmlp vdd vss vdd vss gm_tuned units=
 * lpp and lpn to gm3's own tail line feed the lp common mode straight to gm3's tails, a local lead
 * for that loop, and cancel for the differential signal. Tied to itune itself they do nothing,
 * so a resistor sets gm3's line apart. They slow the settling of itune after a DAC step.
-xtune3 itune itune3 vss sky130_fd_pr__res_high_po w=0.35 l=17.8 ; about 20 kohm: with 10 kohm the lead's corner sat near the common modes' 18 MHz ringing at ss with low passives
-xdamplpp lpp itune3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; about 0.16 pf: 8 um left the common modes ringing at ss with low passives, 1.62 V, -40 C, top code
-xdamplpn lpn itune3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; matches damplpp
+xtune3 itune itune3 vss sky130_fd_pr__res_high_po w=0.35 l=17.8 ; about 20 kohm: with 10 kohm the lead's corner sat near the common modes' ringing at ss with low passives, which went on
+xdamplpp lpp itune3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pf: 9 um damped more but cost 1 dB of live rejection at ss_cold and ff_hot
+xdamplpn lpn itune3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; matches damplpp
 
 * bp common-mode damping
-* The same lead for the bp loop through gm4's tails, which lifts it from 38 to 52 degrees at
+* The same lead for the bp loop through gm4's tails, which lifted it from 38 to 52 degrees at
 * ss_cold at the top of band 3. With 0.1 pF the interferer cost 3 dB more rejection at ff_hot.
-xtune4 itune itune4 vss sky130_fd_pr__res_high_po w=0.35 l=8.9 ; about 10 kohm: gm4's tails follow itune within about 10 ns
+xtune4 itune itune4 vss sky130_fd_pr__res_high_po w=0.35 l=17.8 ; as tune3
 xdampbpp bpp itune4 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; about 0.045 pf
 xdampbpn bpn itune4 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; matches dampbpp
 
@@ -69,8 +69,8 @@ xcaplpb lpb lpp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pf
 * current of tt and the cascodes' lag sets the notch depth.
 xcapbpp bpp gbpp sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; 0.93 pf: with 0.19 pf of drawn wiring, the loads and the damping pair, band 3 near 2.1 pf a side
 xcapbpn bpn gbpn sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; as capbpp
-xcaplpp lpp glpp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 ; 0.94 pf: lp carries 0.06 pf of wiring and the damping pair
-xcaplpn lpn glpn sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 ; as caplpp
+xcaplpp lpp glpp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pf: lp carries 0.07 pf of wiring and the damping pair
+xcaplpn lpn glpn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; as caplpp
 xleadgbpp gbpp vss vss sky130_fd_pr__res_high_po w=40 l=1 ; about 10 ohm: 20 ohm cost tt more than it gave ff_hot
 xleadgbpn gbpn vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp
 xleadglpp glpp vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp
