@@ -119,7 +119,8 @@ sign-off corners, then a calibration to 16 MHz at ``ff_cold_high_supply`` and on
 
 ``make crossings`` runs the block benches ``gm_tuned``, ``biquad``, ``dac``,
 ``dac_step``, ``buffer``, ``mux``, ``startup``, ``tuning``, ``bp_load`` and the command
-bench ``stability`` at the four corners, without mismatch samples. ``make
+bench ``stability`` and the common-mode kick ``cm_kick`` at the four corners, without
+mismatch samples. ``make
 range_end_mismatch`` runs ``calibrate`` with four mismatch samples at ``ss_cold`` with a
 24 MHz tone and at ``ff_hot`` with a 16 MHz tone. signoff adds the nominal run of each
 case, so the target makes ten calibrations. The samples are signoff's fixed seeds 1 to
@@ -128,16 +129,19 @@ case, so the target makes ten calibrations. The samples are signoff's fixed seed
 ``CROSSING_OUT`` or ``RANGE_END_OUT`` is given. Both exit non-zero when a row is missed,
 and ``range_end_mismatch`` runs both cases before it does.
 
-Every figure below comes from the schematic netlists. No extracted layout is used.
+The sections on the present design simulate the biquad core from its extraction and the
+other blocks from their schematics. The sections at 835e509 come from the schematic
+netlists of an earlier design.
 
-Supply and temperature crossings at ab18735
--------------------------------------------
+Supply and temperature crossings
+--------------------------------
 
-The tuning runs and both calibrations of ``make crossings_range`` were made on commit
-ab18735, whose circuits are those of the clean-clone CI run on b93a1fd, three processes
-at a time, biquad core extracted. The ``ss_cold`` and ``ff_hot`` figures come from that CI
-run. The rows are ``tuning_low`` (at most 14.8 MHz at the bottom of band 0) and
-``tuning_high`` (at least 25.8 MHz at the top of band 3 with the half step).
+The tuning runs and calibrations below were made with the circuits of commit 5921d18,
+one ``signoff sim benches/crossings.toml`` process a bench and corner, eight side by side;
+each tuning run took 2 to 11 minutes. The ``ss_cold`` and
+``ff_hot`` figures come from the CI run named in the README. The rows are
+``tuning_low`` (at most 14.8 MHz at the bottom of band 0) and ``tuning_high`` (at least
+25.8 MHz at the top of band 3 with the half step). Figures in bold miss their row.
 
 .. list-table::
    :header-rows: 1
@@ -150,71 +154,134 @@ run. The rows are ``tuning_low`` (at most 14.8 MHz at the bottom of band 0) and
    * - tt
      - 1.62
      - -40
-     - 13.82
-     - 32.77
+     - 13.76
+     - 32.57
    * - tt
      - 1.98
      - -40
-     - **15.96**
-     - 33.02
+     - **15.88**
+     - 32.81
    * - tt
      - 1.62
      - 85
-     - 9.80
-     - **21.25**
+     - 9.75
+     - **21.09**
    * - tt
      - 1.98
      - 85
-     - 11.44
-     - **23.43**
+     - 11.36
+     - **23.21**
    * - ss
      - 1.62
      - -40
-     - 11.11
-     - 28.39
+     - 11.05
+     - 28.43
    * - ss
      - 1.98
      - -40
-     - 12.95
-     - 27.48
+     - 12.89
+     - 27.31
    * - ss
      - 1.62
      - 85
-     - 8.36
-     - **18.61**
+     - 8.32
+     - **18.48**
    * - ss
      - 1.98
      - 85
-     - 9.70
-     - **20.20**
+     - 9.64
+     - **20.04**
    * - ff
      - 1.62
      - -40
-     - **17.28**
-     - 38.62
+     - **17.19**
+     - 38.36
    * - ff
      - 1.98
      - -40
-     - **19.83**
-     - 40.08
+     - **19.71**
+     - 39.79
    * - ff
      - 1.62
      - 85
-     - 10.85
-     - **23.46**
+     - 10.82
+     - **23.30**
    * - ff
      - 1.98
      - 85
-     - 12.99
-     - 26.55
+     - 12.91
+     - 26.29
 
-Both rows hold at four of the twelve crossings. A tone outside the range is kept at an
-end code. The calibration to 16 MHz at ff, 1.98 V, -40 C kept band 0, code 0 with the
-half step, whose notch lies 24.1% above the tone, with 7.4 dB of depth and 7.6 dB of
-rejection. The one to 24 MHz at ss, 1.62 V, 85 C kept the top code, 22.5% low, with
-5.6 dB of depth. Both took 275 cycles. The cause, and three attempts on the DAC's
+Both rows hold at four of the twelve crossings. The same runs miss ``tuning_overlap``
+(at least 15%) with 14.76 to 14.90% at ss, 1.98 V, 85 C, tt, 1.98 V, 85 C and ff,
+1.98 V, -40 C, and ``tuning_step`` (at most 0.7%) with 0.72 to 0.97% at ff, 1.62 V,
+85 C, ff, 1.62 V, -40 C and tt, 1.62 V, -40 C. A tone outside the range is kept at an
+end code. The calibration to 16 MHz at ff, 1.98 V, -40 C (``make crossings_range``)
+kept band 0, code 0 with the half step, whose notch lies 23.3% above the tone, with
+7.6 dB of depth and 7.8 dB of rejection. The one to 24 MHz at ss, 1.62 V, 85 C kept the
+top code, 23.0% low, with 5.3 dB of depth. At ff, 1.62 V, 85 C (``ff_hot_low_supply``)
+the range ends at 23.30 MHz: a calibration to 24 MHz kept the top code, 3.02% low, with
+22.8 dB of depth and 21.4 dB of rejection, and one to 20 MHz kept band 3, code 34,
+0.25% from the tone, with 31.6 dB of depth and 29.7 dB of rejection, against 35. Each calibration took 275 cycles. The cause, and three attempts on the DAC's
 reference that did not close it, are in the failure log (Tuning range at the supply and
 temperature crossings).
+
+Loop stability at the crossings
+-------------------------------
+
+The ``stability`` bench, which breaks each common-mode and replica loop in the extracted
+core inside the whole analog part at both code ends, was run with the same circuits at
+the ten crossings above and at ``ss_cold_passives_low`` and ``ff_hot_passives_high``
+(``signoff sim benches/crossings.toml stability --corner NAME --samples 0``); each run
+took 5 to 18 minutes. The ``ss_cold`` figure comes from the CI run named in the README. The least phase margin of every loop, in degrees, against 45:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least margin, loop
+   * - ``tt_cold_low_supply``
+     - 66.4, sum
+   * - ``tt_cold_high_supply``
+     - 58.4, sum
+   * - ``tt_hot_low_supply``
+     - 70.9, sum
+   * - ``tt_hot_high_supply``
+     - 75.8, sum
+   * - ``ss_cold``
+     - 62.4, bp at the top code
+   * - ``ss_cold_high_supply``
+     - 59.6, sum
+   * - ``ss_hot``
+     - 63.9, sum
+   * - ``ss_hot_high_supply``
+     - 61.9, sum
+   * - ``ff_cold_low_supply``
+     - 65.9, sum
+   * - ``ff_cold_high_supply``
+     - 60.6, sum
+   * - ``ff_hot_low_supply``
+     - 84.0, sum replica
+   * - ``ff_hot_passives_high``
+     - 81.8, sum replica
+   * - ``ss_cold_passives_low``
+     - **2.1**, lp at the top code (bp 2.7)
+
+At ``ss_cold_passives_low`` (slow transistors, low passives, 1.62 V, -40 C), at the top
+of band 3, the lp and bp common-mode loops have 2.1 and 2.7 degrees, with unity gain near
+18 MHz; at the bottom of band 0 every loop there has at least 71 degrees. The ``cm_kick``
+bench (a 50 mV, 10 ns supply kick at 1 us, top of band 3) shows that these loops are
+stable but little damped: 135 mV peak to peak of bp common mode in the first 0.5 us after
+the kick and 0.031 mV of lp common mode 2.5 us later, against 1 mV. A copy of its deck
+that also wrote the waveforms, run on the working tree before commit 5921d18 with the
+same circuits, showed a ringing near 15 MHz that falls by about two each 0.25 us and
+nothing before the kick. At ``ff_hot_low_supply``, ``ff_hot_passives_high`` and
+``ss_hot`` the same bench leaves less than 0.1 uV. The cause is the coupling of the bp and lp common
+modes through the gm3 and gm4 tails, which sit near triode at 1.62 V and -40 C at the
+top current, the largest of any corner because the low poly raises the DAC reference. The
+leads from bp and lp to gm4's and gm3's tail lines hold the loops; the margin is listed
+under ``crossing_stability`` in ``signoff/pending``, and the failure log (Common-mode loops
+with the output buffer on sum) gives the attempts.
 
 Crossings at 835e509
 --------------------
@@ -224,6 +291,15 @@ The run ``crossings-835e509`` was made on commit 835e509 with
 (user and system) and 32 minutes. ``bp_load`` (20 minutes over the four corners),
 ``tuning`` and ``stability`` took most of it, and ``tuning`` alone took 10.7 minutes at
 ``ss_cold_passives_low``.
+
+These figures come from an earlier design, before the DAC's law of eighths, the damping
+leads and the drawn core, and some are false of the present one. At
+``ff_hot_low_supply`` the range now ends at 23.30 MHz, not 24.92: a calibration to 24 MHz
+misses 0.5% and the depth at 20 MHz misses 35 dB (Supply and temperature crossings). At
+``ss_cold_passives_low`` the bp and lp common-mode loops of the drawn core have 2.7 and
+2.1 degrees at the top code, and before the present leads they oscillated there (Loop
+stability at the crossings). The other block benches have not been run again at the
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -559,12 +635,12 @@ do not apply.
 Not run
 -------
 
-- ``calibrate``, ``response`` and ``decision_noise`` at the crossings. They are
-  whole-circuit or noise runs, not a block's shortest bench, so the function rows at the
-  crossings are not measured. The tuning ranges above show where a calibration must
-  clip.
-- The sign-off corners at the same commit. Where a row is said above to be missed at the sign-off
-  corners as well, that rests on ``signoff/pending``, whose figures come from an earlier
+- ``response`` and ``decision_noise`` at the crossings, and ``calibrate`` other than the
+  four calibrations of the present design named above. They are whole-circuit or noise
+  runs, not a block's shortest bench, so the function rows at most crossings are not
+  measured. The tuning ranges above show where a calibration must clip.
+- The sign-off corners at 835e509. Where a row is said in that section to be missed at the
+  sign-off corners as well, that rests on ``signoff/pending``, whose figures come from an earlier
   tree.
 - Mismatch at the crossings, including ``dac_monotonic_mismatch``, which
   ``--samples 0`` leaves out.

@@ -47,7 +47,7 @@ monotonic. The limiters are then switched off, the signal input is selected and
 
 The kept code is held until the next calibration. It is not corrected for temperature
 or supply. In the crossing runs of ``doc/crossings.rst``, w0 at the bottom of band 0 at
-tt falls by 29% from -40 to 85 C and rises by 15% from 1.62 to 1.98 V, so the notch
+tt falls by 28 to 29% from -40 to 85 C and rises by 15 to 17% from 1.62 to 1.98 V, so the notch
 moves when either changes after a calibration, and the IP must be calibrated again.
 
 The FSM has no power-on reset of its own. It is reset only while ``enable`` is low, so
@@ -138,8 +138,8 @@ Operating conditions
 The tuning range covers 16 to 24 MHz, with one search's offset and a step to spare at
 each end, at the three sign-off corners. It does not at 8 of the 12 crossings of the
 supply and temperature ends with typical, slow and fast transistors: at fast
-transistors, 1.98 V and -40 C the lowest notch lies at 19.8 MHz, and at slow
-transistors, 1.62 V and 85 C the highest at 18.6 MHz (``doc/crossings.rst``). A tone
+transistors, 1.98 V and -40 C the lowest notch lies at 19.7 MHz, and at slow
+transistors, 1.62 V and 85 C the highest at 18.5 MHz (``doc/crossings.rst``). A tone
 outside the range is kept at an end code, and the notch misses it.
 
 Blocks
@@ -174,9 +174,9 @@ Blocks
        grounded behind a 10 Ohm lead (drawn smaller by the wiring of its node), and three
        switched grounded groups (0.45, 0.39 and 0.34 pF) for the bands. gm3 and gm4, which
        alone set w0, are five units each at twice the degeneration of the others, so that
-       a large interferer moves the notch less. Two 0.16 pF MIMs from lpp and lpn to gm3's
+       a large interferer moves the notch less. Two 0.1 pF MIMs from lpp and lpn to gm3's
        own tail line, joined to itune through about 20 kOhm, damp the lp common-mode loop,
-       and two 0.045 pF MIMs from bpp and bpn to gm4's, through about 10 kOhm, the bp loop.
+       and two 0.045 pF MIMs from bpp and bpn to gm4's, joined the same way, the bp loop.
        The core is drawn by ``layout/biquad.py``
    * - mux
      - AC coupling of the signal and the tone (with its 16 dB divider), NMOS pass gates

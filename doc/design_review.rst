@@ -210,9 +210,10 @@ stands.
        dB at ff_hot and 40.8 dB at ss_cold, against 46.2, 37.8 and 40.4 dB from .ac (CI run
        named in the README), so the function row is met at every corner. The loss at 16 MHz
        is still 1.8 dB at ff_hot and 3.6 dB at tt, and the 0.25% bound on w0 is not shown.
-     - ``calibrate`` bench, ``rejection_db`` in transient with the live interferer against
-       ``depth_db`` from .ac at the same code (rows ``function_typical`` and ``function``,
-       met); the core budget table, made by ``make budget``.
+     - ``calibrate`` bench, ``rejection_db`` in transient with the 200 mVpp interferer alone
+       at the tone against ``depth_db`` from .ac at the same code (rows
+       ``function_typical`` and ``function``, met); a passband signal beside it lowers the
+       rejection (README); the core budget table, made by ``make budget``.
    * - C2
      - Net alpha is 1.4% at code 0 and 2.6% at code 255 at tt, and 10.6% at code 255 at
        ff_hot. The lead resistors sit on the 0.2 pF floating share only, and a fixed
@@ -263,10 +264,11 @@ stands.
        is 38.7 degrees at ss_cold at the top code, and ngspice falls back to a transient
        operating point there (``stability`` bench).
      - serious
-     - Two MIMs of about 0.16 pF from lpp and lpn to a tail line of gm3's own, joined to
+     - Two MIMs of about 0.1 pF from lpp and lpn to a tail line of gm3's own, joined to
        itune through about 20 kOhm, feed the lp common mode to gm3's tails as a local lead
        (failure log, lp common-mode loop at ss_cold). The least margin at ss_cold is now
-       60.8 degrees (schematic, ``stability`` bench). The coupling itself is through the
+       62.4 degrees (extracted core in the whole analog part, ``stability`` bench, CI run
+       named in the README); at ss with low passives it is 2.1 degrees (``doc/crossings.rst``). The coupling itself is through the
        tails' output conductance at 0.15 V of V_DS, and the DC operating point at ss_cold
        is still found only by ngspice's transient fallback after three recorded attempts
        (failure log, Operating point at ss_cold, three attempts). The damping capacitors
@@ -575,7 +577,7 @@ failing run.
      - Covered by
    * - G1
      - At the supply and temperature crossings the tuning range misses 16 or 24 MHz at 8 of
-       12: 19.83 MHz at the bottom at ff, 1.98 V, -40 C, 18.61 MHz at the top at ss,
+       12: 19.70 MHz at the bottom at ff, 1.98 V, -40 C, 18.46 MHz at the top at ss,
        1.62 V, 85 C.
      - serious
      - None yet: three reference attempts failed; a wider tuning law is needed.

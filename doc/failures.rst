@@ -254,15 +254,25 @@ Common-mode loops with the output buffer on sum
       after 2.5 us; on bp alone the common modes latched at 0.29 and 0.88 V.
    3. The lp lead 8 by 8 um: the ringing grew; 8.5 um decayed by about 2 each 0.25 us, and
       9 um by about 3. With 9 um the live rejection at ss_cold fell from 43.8 to 41.2 dB.
-   4. gm3's and gm4's lines joined to itune through about 20 kOhm in place of 10: the lead
-      then acts below the ringing frequency, and with the 7 um lp lead the ringing decayed
-      by about 2 each 0.25 us; 50 kOhm left it ringing.
+   4. The lp lead 9 by 9 um (grounded lp MIMs 21.5 um) with gm3's line joined to itune
+      through about 20 kOhm in place of 10, committed as 20a1469: the ringing decayed six
+      to eight times each 0.25 us, with 8.5 and 9.6 degrees to the bp and lp loops, but
+      its clean-clone CI run gave 32.7, 35.7 and 34.4 dB of live rejection at ff_hot at 16,
+      20 and 24 MHz, against 33.1, 36.4 and 35.0 dB before, 39.3 against 42.9 dB at
+      ss_cold and 16 MHz, and ``notch_depth_mismatch`` below 35 dB in 4 of 8 samples,
+      against 2. The notch comes before the loop margin, so it was not kept.
+   5. The lp lead 8 by 8 um with gm3's line at 20 kOhm: 33.7 dB of live rejection at ff_hot
+      and 20 MHz, against 35.
+   6. 50 kOhm on gm3's and gm4's lines with the 7 um lp lead: the ringing went on.
 
-   Kept: the lp lead 9 by 9 um (grounded lp MIMs 21.5 um in place of 22.2) and gm3's line
-   at about 20 kOhm; the ringing at ss_cold_passives_low decays by about ten each 0.25 us,
-   and the calibrations at 20 MHz gave 37.7, 44.0 and 35.7 dB of rejection at tt, ss_cold
-   and ff_hot, against 38.5, 43.8 and 36.4 before (working-tree runs, extracted core).
-   The margin there stays small; its figure is in ``doc/crossings.rst``.
+   Kept: the leads as in 93c10b1, with gm3's and gm4's lines each joined to itune through
+   about 20 kOhm, so that the leads act below the ringing frequency. A 50 mV supply kick at
+   ss_cold_passives_low now rings near 15 MHz and dies away by about two each 0.25 us, to
+   0.03 mV 2.5 us after the kick, and nothing rings before it. The calibrations gave 33.1,
+   36.3 and 35.0 dB of live rejection at ff_hot at 16, 20 and 24 MHz and 35.3 dB at
+   ss_cold and 24 MHz (33.7 before), runs of the working tree before commit 5921d18,
+   extracted core. The loop margin there stays small and is listed under
+   ``crossing_stability``.
 
 Operating point at ss_cold, three attempts
    Every operating point of the biquad at ss_cold falls back to a transient one. The
