@@ -174,8 +174,8 @@ each tuning run took 2 to 11 minutes. The ``ss_cold`` and
    * - ss
      - 1.62
      - -40
-     - 11.05
-     - 28.43
+     - 11.06
+     - 28.45
    * - ss
      - 1.98
      - -40
@@ -209,8 +209,8 @@ each tuning run took 2 to 11 minutes. The ``ss_cold`` and
    * - ff
      - 1.98
      - 85
-     - 12.91
-     - 26.29
+     - 12.92
+     - 26.31
 
 Both rows hold at four of the twelve crossings. The same runs miss ``tuning_overlap``
 (at least 15%) with 14.76 to 14.90% at ss, 1.98 V, 85 C, tt, 1.98 V, 85 C and ff,
@@ -249,7 +249,7 @@ took 5 to 18 minutes. The ``ss_cold`` figure comes from the CI run named in the 
    * - ``tt_hot_high_supply``
      - 75.8, sum
    * - ``ss_cold``
-     - 62.4, bp at the top code
+     - 59.2, bp at the top code
    * - ``ss_cold_high_supply``
      - 59.6, sum
    * - ``ss_hot``

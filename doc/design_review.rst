@@ -206,10 +206,11 @@ stands.
        nor a more linear gm3 and gm4 closes the noise and power budgets as the cells are
        now. A more linear gm3 and gm4 (three times the degeneration, six units) cut the
        loss to under 1 dB but raised net alpha at tt (failure log). On the drawn core, with
-       the band decided at DAC code 6, the live rejection at 20 MHz is 39.4 dB at tt, 36.9
-       dB at ff_hot and 40.8 dB at ss_cold, against 46.2, 37.8 and 40.4 dB from .ac (CI run
-       named in the README), so the function row is met at every corner. The loss at 16 MHz
-       is still 1.8 dB at ff_hot and 3.6 dB at tt, and the 0.25% bound on w0 is not shown.
+       the band decided at DAC code 6, the live rejection at 20 MHz is 38.5 dB at tt, 36.3
+       dB at ff_hot and 38.3 dB at ss_cold, against 42.3, 37.3 and 49.4 dB from .ac (CI run
+       named in the README), so the function row is met at every corner. At 16 MHz the loss
+       is 7.3 dB at tt, 2.4 dB at ff_hot and 1.2 dB at ss_cold, and ff_hot keeps 33.1 dB
+       there (listed as ``rejection_tone_ends``); the 0.25% bound on w0 is not shown.
      - ``calibrate`` bench, ``rejection_db`` in transient with the 200 mVpp interferer alone
        at the tone against ``depth_db`` from .ac at the same code (rows
        ``function_typical`` and ``function``, met); a passband signal beside it lowers the
@@ -267,7 +268,7 @@ stands.
      - Two MIMs of about 0.1 pF from lpp and lpn to a tail line of gm3's own, joined to
        itune through about 20 kOhm, feed the lp common mode to gm3's tails as a local lead
        (failure log, lp common-mode loop at ss_cold). The least margin at ss_cold is now
-       62.4 degrees (extracted core in the whole analog part, ``stability`` bench, CI run
+       59.2 degrees (extracted core in the whole analog part, ``stability`` bench, CI run
        named in the README); at ss with low passives it is 2.1 degrees (``doc/crossings.rst``). The coupling itself is through the
        tails' output conductance at 0.15 V of V_DS, and the DC operating point at ss_cold
        is still found only by ngspice's transient fallback after three recorded attempts
@@ -307,12 +308,14 @@ stands.
        the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
        The ``bp_load`` bench runs at a 50 ps step limit with KLU. The drawn core is
        simulated from its extraction with parallel fingers folded and couplings under
-       0.1 fF moved to ground. The case holds again: on the drawn core the whole of
-       ``.ci/run`` takes more than the 180 CPU-minutes allowed.
+       0.1 fF moved to ground. The case still holds in part: on the drawn core the whole of
+       ``.ci/run`` stays under 180 CPU-minutes on some hosts and not on others, and the
+       longest calibrate run takes more than 6 minutes.
      - The CPU figures in the README, from the clean-clone CI run named there. The run
        on 9ad3c62, on the schematic, took 156.9 CPU-minutes; the runs on e20625d and
        b93a1fd, on the drawn core, took 232 and 265.9 CPU-minutes, with calibrate runs of
-       up to 12.2 minutes (listed as ``ci_cpu`` and ``calibrate_cpu``).
+       up to 12.2 minutes, and the one on 8401484 172.6 CPU-minutes with calibrate runs of
+       up to 6.4 minutes (listed as ``ci_cpu`` and ``calibrate_cpu``).
    * - C9
      - The passband is -2.26 dB at 5 MHz and -2.06 dB at 60 MHz at ss_cold. The summer
        gain is gmf times a poly load, and gmf at a fixed bias does not follow 1/R.
@@ -577,7 +580,7 @@ failing run.
      - Covered by
    * - G1
      - At the supply and temperature crossings the tuning range misses 16 or 24 MHz at 8 of
-       12: 19.70 MHz at the bottom at ff, 1.98 V, -40 C, 18.46 MHz at the top at ss,
+       12: 19.71 MHz at the bottom at ff, 1.98 V, -40 C, 18.48 MHz at the top at ss,
        1.62 V, 85 C.
      - serious
      - None yet: three reference attempts failed; a wider tuning law is needed.
@@ -588,7 +591,8 @@ failing run.
        (ss_cold); bp and lp rang at ss with low passives.
      - serious
      - 3 um sum cmfb pairs; leads on bp and lp through gm4's and gm3's tail lines.
-     - ``loop_stability`` row on the extracted core; ``cm_kick`` at the crossings.
+     - ``loop_stability`` row on the extracted core; ``cm_kick`` at the crossings;
+       ``crossing_stability`` in ``signoff/pending``.
    * - G3
      - With the notch calibrated to 16 MHz the passband at ss_cold is -2.12 dB at 5 MHz:
        the summer's short tails lose a third of their current at 1.62 V.

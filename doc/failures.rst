@@ -270,8 +270,8 @@ Common-mode loops with the output buffer on sum
    ss_cold_passives_low now rings near 15 MHz and dies away by about two each 0.25 us, to
    0.03 mV 2.5 us after the kick, and nothing rings before it. The calibrations gave 33.1,
    36.3 and 35.0 dB of live rejection at ff_hot at 16, 20 and 24 MHz and 35.3 dB at
-   ss_cold and 24 MHz (33.7 before), runs of the working tree before commit 5921d18,
-   extracted core. The loop margin there stays small and is listed under
+   ss_cold and 24 MHz (33.7 before), in the clean-clone CI run named in the README, which
+   holds the circuits of commit 5921d18, extracted core. The loop margin there stays small and is listed under
    ``crossing_stability``.
 
 Operating point at ss_cold, three attempts

@@ -20,26 +20,26 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 22 December 2026 on commit 20a1469 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone.
+From the clean-clone CI run of 22 December 2026 on commit 8401484 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the commit changes only documents after 5921d18, whose circuits it holds). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 37.355 | dB | ff_hot ftone=20000000.0 | 37.355 | 44.553 | met on the schematic | extracted core |
-| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 31.047 | dB | tt ftone=20000000.0 sample 5 | 31.047 | 49.514 | missed on the schematic | extracted core |
-| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 0.4656 | % | ss_cold ftone=24000000.0 | 0.00068913 | 0.4656 | met on the schematic | extracted core |
-| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.3293 | dB | ss_cold ftone=20000000.0 | -1.3293 | -0.3831 | met on the schematic | extracted core |
-| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | 0.26165 | dB | tt ftone=20000000.0 | -1.6287 | 0.26165 | met on the schematic | extracted core |
-| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -46.124 | dBc | ss_cold ftone=20000000.0 | -52.899 | -46.124 | met on the schematic | extracted core |
-| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 497.72 | uV | ff_hot ftone=20000000.0 | 367.74 | 497.72 | missed on the schematic | extracted core |
+| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 37.341 | dB | ff_hot ftone=20000000.0 | 37.341 | 49.352 | met on the schematic | extracted core |
+| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 30.351 | dB | tt ftone=20000000.0 sample 2 | 30.351 | 62.989 | missed on the schematic | extracted core |
+| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 0.3559 | % | ss_cold ftone=24000000.0 | 0.028906 | 0.3559 | met on the schematic | extracted core |
+| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.3147 | dB | ss_cold ftone=20000000.0 | -1.3147 | -0.43893 | met on the schematic | extracted core |
+| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.6252 | dB | ss_cold ftone=20000000.0 | -1.6252 | 0.11881 | met on the schematic | extracted core |
+| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -46.119 | dBc | ss_cold ftone=20000000.0 | -53.208 | -46.119 | met on the schematic | extracted core |
+| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 497.25 | uV | ff_hot ftone=20000000.0 | 367.16 | 497.25 | missed on the schematic | extracted core |
 | cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 275 | cycles | tt ftone=16000000.0 | 275 | 275 | met on the schematic | extracted core |
 | supply power, notch at 24 MHz, calibration idle | at most 5 | 5.0244 | mW | tt ftone=24000000.0 | 5.0244 | 5.0244 | missed on the schematic | extracted core |
-| notch depth at 20 MHz, stretch goal | at least 45 | 37.355 | dB | ff_hot ftone=20000000.0 | 37.355 | 44.553 | missed on the schematic (stretch) | extracted core |
+| notch depth at 20 MHz, stretch goal | at least 45 | 37.341 | dB | ff_hot ftone=20000000.0 | 37.341 | 49.352 | missed on the schematic (stretch) | extracted core |
 | IM3 for tones at 5 and 5.5 MHz, model estimate | no limit |  | dBc |  |  |  | not measured (stretch) | schematic |
 | model against transistors, calibrated notch frequency | at most 0.5 |  | % |  |  |  | not measured | schematic |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 37.698 | dB | tt ftone=20000000.0 | 37.698 | 37.698 | met on the schematic | extracted core |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 35.689 | dB | ff_hot ftone=20000000.0 | 35.689 | 44.04 | met on the schematic | extracted core |
-| least phase margin of every feedback amplifier loop | at least 45 | 61.712 | deg | tt | 61.712 | 83.1 | met on the schematic | extracted core |
-| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.6066 | us | ss_cold | 2.3662 | 3.6066 | met on the schematic | extracted core |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 38.51 | dB | tt ftone=20000000.0 | 38.51 | 38.51 | met on the schematic | extracted core |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 36.34 | dB | ff_hot ftone=20000000.0 | 36.34 | 38.51 | met on the schematic | extracted core |
+| least phase margin of every feedback amplifier loop | at least 45 | 59.229 | deg | ss_cold | 59.229 | 83.1 | met on the schematic | extracted core |
+| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.606 | us | ss_cold | 2.3596 | 3.606 | met on the schematic | extracted core |
 | self-checking bench of the calibration logic around the model | at most 0 |  |  |  |  |  | not measured | schematic |
 | outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured | schematic |
 | routing and DRC violations of the calibration logic | at most 0 |  |  |  |  |  | not measured | schematic |
@@ -51,28 +51,28 @@ From the clean-clone CI run of 22 December 2026 on commit 20a1469 (.ci/run, sign
 | HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -51.238 | dBc | ff_hot | -52.833 | -51.238 | met on the schematic | schematic |
 | gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.07095 | % | ss_cold | -0.07095 | -0.054907 | missed on the schematic | schematic |
 | gm/go of a tuned cell at the top code | at least 62 | 40.36 | dB | ff_hot | 40.36 | 46.318 | missed on the schematic | schematic |
-| net alpha of the biquad at the bottom of every band, the worst band | at most 0.4 | 4.9307 | % | ff_hot | 1.343 | 4.9307 | missed on the schematic | extracted core |
-| net alpha of the biquad at the top of every band with the half step, the worst band | at most 0.4 | 4.0825 | % | tt | 2.1386 | 4.0825 | missed on the schematic | extracted core |
+| net alpha of the biquad at the bottom of every band, the worst band | at most 0.4 | 4.9276 | % | ff_hot | 1.3587 | 4.9276 | missed on the schematic | extracted core |
+| net alpha of the biquad at the top of every band with the half step, the worst band | at most 0.4 | 4.0887 | % | tt | 2.1947 | 4.0887 | missed on the schematic | extracted core |
 | least V_DS - V_DSAT of the follower stack, 100 mV of signal | at least 50 | 277.22 | mV | ss_cold | 277.22 | 471.74 | met on the schematic | schematic |
 | DAC output rises with every code and half step | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
 | DAC output rises with every code and half step, in every sample of the mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic |
-| a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 399.9 | ns | ff_hot | 217.6 | 399.9 | missed on the schematic | extracted core |
-| passband gain at 5 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.4944 | dB | ss_cold ftone=16000000.0 | -1.4944 | -0.35646 | met on the schematic | extracted core |
-| passband gain at 60 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.9175 | dB | ss_cold ftone=24000000.0 | -1.9175 | 0.29435 | met on the schematic | extracted core |
+| a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 393.41 | ns | ff_hot | 271.97 | 393.41 | missed on the schematic | extracted core |
+| passband gain at 5 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.4859 | dB | ss_cold ftone=16000000.0 | -1.4859 | -0.35582 | met on the schematic | extracted core |
+| passband gain at 60 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.9361 | dB | ss_cold ftone=24000000.0 | -1.9361 | 0.2943 | met on the schematic | extracted core |
 | deselected tone input at vi, 60 MHz | at least 60 | 139.82 | dB | ff_hot | 139.82 | 187.93 | met on the schematic | schematic |
 | deselected signal input at vi, 60 MHz | at least 60 | 139.43 | dB | ff_hot | 139.43 | 158.52 | met on the schematic | schematic |
 | change of the limiter path's load on bp between calibration and normal operation | at least -1.2, at most 1.2 | -0.10078 | fF | ff_hot | -0.10078 | -0.082293 | met on the schematic | schematic |
-| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.4537 | % | ff_hot | 0.38431 | 0.4537 | missed on the schematic | extracted core |
-| notch frequency at the bottom of band 0: one search's 3-sigma offset and a step below 16 MHz | at most 14.8 | 12.913 | MHz | ff_hot | 11.051 | 12.913 | met on the schematic | extracted core |
-| notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 26.287 | MHz | ff_hot | 26.287 | 28.432 | met on the schematic | extracted core |
-| least overlap of a band's top over the next band's bottom: twice one search's 3-sigma limiter offset | at least 15 | 17.154 | % | ff_hot | 17.154 | 40.931 | met on the schematic | extracted core |
-| largest step of w0 per whole code inside a band: the mean of A and B errs by up to half of it | at most 0.7 | 1.1736 | % | ss_cold | 0.58656 | 1.1736 | missed on the schematic | extracted core |
+| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.45381 | % | ff_hot | 0.38431 | 0.45381 | missed on the schematic | extracted core |
+| notch frequency at the bottom of band 0: one search's 3-sigma offset and a step below 16 MHz | at most 14.8 | 12.919 | MHz | ff_hot | 11.059 | 12.919 | met on the schematic | extracted core |
+| notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 26.307 | MHz | ff_hot | 26.307 | 28.446 | met on the schematic | extracted core |
+| least overlap of a band's top over the next band's bottom: twice one search's 3-sigma limiter offset | at least 15 | 17.144 | % | ff_hot | 17.144 | 40.049 | met on the schematic | extracted core |
+| largest step of w0 per whole code inside a band: the mean of A and B errs by up to half of it | at most 0.7 | 1.2778 | % | ss_cold | 0.58619 | 1.2778 | missed on the schematic | extracted core |
 
 <!-- end of results -->
 
 The calibrated notch frequency (`notch_frequency`) is met in noiseless transients only, because ngspice's devices are silent in transient. With the decision noise that `signoff/pending` lists (0.38 to 0.45% rms a phase decision), some calibrations keep a notch more than 0.5% from the tone at every corner. The rejection rows (`function`, `function_typical`) and design review case C1 measure a 200 mVpp differential interferer alone at the tone. A passband signal present at the same time lowers the rejection: at ss_cold, with the notch calibrated to 16 MHz, a 100 mVpp differential 5 MHz signal beside the interferer left 39.5 dB against 41.3 dB with the interferer alone (two 3 us transients of the analog part at that calibration's kept code, band 2, code 14, biquad core extracted, circuits of commit 5921d18, each gain fitted over the last microsecond and taken against the 5 MHz gain from .ac; the deck is a scratch copy of the calibrate bench's rejection deck and is not committed). The rejection then still meets 35 dB there, but by less.
 
-The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 229,450 um2, and 7.29 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 2.48% at tt, 0.59% at ss_cold and 1.53% at ff_hot against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.65 MHz at tt. The fixed grounded MIMs are drawn smaller than they would be without wiring, by the wiring capacitance of their own nets (about 0.20 pF on each bp net and 0.07 pF on each lp net, summed from the extraction), and by the damping pairs as well.
+The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 230,379 um2, and 7.29 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 2.49% at tt, 0.62% at ss_cold and 1.52% at ff_hot against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.66 MHz at tt. The fixed grounded MIMs are drawn smaller than they would be without wiring, by the wiring capacitance of their own nets (about 0.20 pF on each bp net and 0.07 pF on each lp net, summed from the extraction), and by the damping pairs as well.
 
 ## Set-up
 
@@ -98,29 +98,29 @@ The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 
 
 The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with up to eight runs side by side on 8 cores, so a run takes longer there than alone, and the column sums to more than the CPU time that the run measured.
 
-The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest. The whole .ci/run on the commit named below took 160.3 CPU-minutes, under the 180 allowed, and its longest calibrate run 5.3 minutes, under the 6 budgeted. The same benches took 232.6 CPU-minutes in a clean-clone run on 93c10b1, whose circuits differ only in the lp damping lead, on another machine of this kind, and 265.9 on b93a1fd with calibrate runs of up to 12.2 minutes, so both figures move with the host by more than their margin and stay listed (`ci_cpu`, `calibrate_cpu`). Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest. The whole .ci/run on the commit named below took 172.6 CPU-minutes, under the 180 allowed, and its longest calibrate run 6.4 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The same benches took 160.3 CPU-minutes on 20a1469 on this machine, 232.6 in a clean-clone run on 93c10b1, whose circuits differ only in the resistors that join the damping leads' tail lines to itune, on another machine of this kind, and 265.9 on b93a1fd with calibrate runs of up to 12.2 minutes, so the whole figure moves with the host by more than its margin and stays listed (`ci_cpu`). Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit 20a1469, whose .ci/run took 160.3 CPU-minutes (user and system) and 29 minutes on 8 cores.
+From the same clean-clone CI run on commit 8401484, whose .ci/run took 172.6 CPU-minutes (user and system) and 32 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 2.3 | 3.6 |
-| bp_load | 3 | 0.8 | 2.4 |
+| biquad | 3 | 1.4 | 2.7 |
+| bp_load | 3 | 0.9 | 2.5 |
 | buffer | 3 | 0.1 | 0.2 |
-| calibrate | 17 | 5.3 | 75.4 |
-| dac | 11 | 0.9 | 5.0 |
-| dac_step | 3 | 0.6 | 1.2 |
-| decision_noise | 3 | 2.1 | 3.3 |
-| gm_tuned | 3 | 0.8 | 2.1 |
+| calibrate | 17 | 6.4 | 86.5 |
+| dac | 11 | 0.8 | 4.9 |
+| dac_step | 3 | 0.6 | 1.1 |
+| decision_noise | 3 | 1.9 | 3.1 |
+| gm_tuned | 3 | 0.6 | 1.8 |
 | mux | 3 | 0.0 | 0.0 |
-| passband | 6 | 4.1 | 13.3 |
-| response | 3 | 5.6 | 10.7 |
-| stability | 3 | 12.7 | 22.0 |
+| passband | 6 | 4.1 | 13.1 |
+| response | 3 | 5.0 | 10.4 |
+| stability | 3 | 13.1 | 23.1 |
 | startup | 3 | 0.2 | 0.5 |
-| tuning | 3 | 10.6 | 15.9 |
-| all | 67 | | 155.6 |
+| tuning | 3 | 11.8 | 17.4 |
+| all | 67 | | 167.2 |
 
 <!-- end of cpu -->
 
