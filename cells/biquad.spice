@@ -67,7 +67,7 @@ xcaplpb lpb lpp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pf
 * through the tails of gm3 and gm4, and only grounded capacitance slows that coupling.
 * A small lead in series lifts net alpha at ff_hot, where the tails run at about half the
 * current of tt and the cascodes' lag sets the notch depth.
-xcapbpp bpp gbpp sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; 0.93 pf: with 0.19 pf of drawn wiring, the loads and the damping pair, band 3 near 2.1 pf a side
+xcapbpp bpp gbpp sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; 0.93 pf: with 0.2 pf of drawn wiring, the loads and the damping pair, band 3 near 2.1 pf a side
 xcapbpn bpn gbpn sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; as capbpp
 xcaplpp lpp glpp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pf: lp carries 0.07 pf of wiring and the damping pair
 xcaplpn lpn glpn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; as caplpp

@@ -916,3 +916,20 @@ Net alpha under mismatch
    devices' output conductance out of the loss. Net alpha rose by 2.6% at every band end
    (1.12% to 3.99% at the bottom of band 0), and the 3% replica change still moved it by
    -1.75%, so the short common-mode devices are not the path. Not kept.
+
+Benches over their minutes at ss_cold
+   A clean-clone CI run on an idle 8-core machine of this kind failed because the
+   ``response`` and ``tuning`` benches at ss_cold ran past their ``minutes`` (20 and 30).
+   The minutes had been set near the runs seen on a lightly loaded machine, and at
+   ss_cold every operating point falls back to ngspice's transient solution, which makes
+   those runs the longest and the most host-dependent. Each bench's ``minutes`` is now at
+   least twice the longest run seen in any recorded run, CI or crossing (README, CPU), and
+   the bench plumbing sets no wall-clock stop of its own.
+
+Pending row left after its row was met
+   The project's CI run on the commits up to 93c10b1 failed because
+   ``hopin:spec:passband_60mhz`` still stood in ``signoff/pending`` with nothing failing
+   under it: the summer's L = 1 um mirrors had met the 60 MHz row at every corner.
+   signoff fails a pending row under which nothing fails, so the row was removed (commit
+   20a1469). A pending row is now checked against the run that a circuit change is judged
+   by before that change is committed.

@@ -47,7 +47,9 @@ def rows(table_path):
 def markdown(header, body, run, source):
     lines = [BEGIN, "", f"From {run}. A figure marked extracted core comes from a bench that "
              "simulates the biquad core from its extracted layout and every other block from its "
-             "schematic; a figure marked schematic comes from schematics alone.", ""]
+             "schematic; a figure marked schematic comes from schematics alone. The Status column is "
+             "signoff's own wording, which reads \"on the schematic\" for the extracted-core "
+             "figures as well; the Source column gives the netlists that the figure came from.", ""]
     lines.append("| " + " | ".join(header + ["Source"]) + " |")
     lines.append("|" + "---|" * (len(header) + 1))
     for cells in body:

@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 22 December 2026 on commit 8401484 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the commit changes only documents after 5921d18, whose circuits it holds). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone.
+From the clean-clone CI run of 22 December 2026 on commit 8401484 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the commit changes only documents after 5921d18, whose circuits it holds). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
