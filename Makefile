@@ -4,7 +4,7 @@ FTONE ?= 20e6
 BENCH ?= calibrate
 PYTHON_EXE ?= python3
 
-.PHONY: all calibrate bench rtl test test-python test-rtl signoff pending plots clean
+.PHONY: all calibrate bench rtl test test-python test-rtl signoff pending plots clean fsm_flow
 
 all: calibrate
 
@@ -18,6 +18,10 @@ TONE_BENCHES := calibrate response
 bench: rtl extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 \
 		$(if $(filter $(BENCH),$(TONE_BENCHES)),--at ftone=$(FTONE))
+
+# the FSM through the stock OpenROAD flow into build/fsm_flow, timed at the slow and fast corners
+fsm_flow:
+	python3 benches/fsm_flow.py
 
 rtl: build/rtl/hopin_fsm.vvp
 

@@ -76,7 +76,7 @@ The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magi
 
 ## Set-up
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus `d_cosim` bridge, Icarus Verilog, Python 3 with NumPy and pytest, KLayout's Python module (`$PYTHON_EXE`, or the `klayout` package from PyPI), Magic and Netgen, and the `signoff` command, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus `d_cosim` bridge, Icarus Verilog, Python 3 with NumPy and pytest, KLayout's Python module (`$PYTHON_EXE`, or the `klayout` package from PyPI), Magic and Netgen, Yosys (with its built-in slang front end), OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` for the logic, and the `signoff` command, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
 
 Run the main job, a whole-circuit calibration at the typical corner to a 20 MHz tone, which prints the code, the notch error and the depth:
 
@@ -88,6 +88,8 @@ Run the tests, as CI does (measurement code in Python, and the FSM's self-check 
 
 `make bench BENCH=name CORNER=ss_cold` runs any bench at one corner (`FTONE=24e6` sets the tone for `calibrate` and `response`), and `make signoff` runs the whole sign-off of the models configuration. `make layout` draws the biquad core into `build/layout/biquad.gds` (never committed), which `signoff/biquad.toml` checks with Magic DRC, KLayout DRC and netgen LVS. `make extracted` then has signoff extract it with Magic and folds the result with `layout/fold.py` into `build/extracted/biquad_folded.spice`: the parallel fingers of each device become one instance with `m`, and couplings under 0.1 fF move to ground at both ends. The models configuration simulates the core from that netlist, and signoff matches it against the schematic before every run. The core's own configuration simulates Magic's netlist as it is. The targets that simulate build it first. CI (`.ci/run`) installs the Python packages, runs `make test`, builds the layout and its extraction, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots, and `make layout_png` the layout picture.
 
+`make fsm_flow` takes the calibration FSM through the stock sky130hd flow of OpenROAD-flow-scripts (`flow/fsm/config.mk` and `flow/fsm/constraint.sdc`) into `build/fsm_flow`. It then loads the final database in OpenSTA twice, once with the slow Liberty (ss, 1.60 V, -40 C) and once with the fast one (ff, 1.95 V, 100 C), each with a 5% derate, and prints the detailed router's final violations with the antenna nets and the worst setup and hold slack at each corner. The flow itself repairs both corners, hold with a 0.1 ns margin. In sign-off the same script is the `fsm_flow` bench, which runs once rather than at each corner.
+
 Four targets run outside CI: `make budget` writes the core budget table (`doc/budget.rst`) from a run at tt, `make crossings` runs each block's bench and a common-mode kick (`cm_kick`) at the crossing corners of `benches/crossings.toml`, `make crossings_range` runs the tuning range at every crossing of the supply and temperature ends and a calibration at each range end, and `make range_end_mismatch` runs mismatch calibrations at 24 MHz at ss_cold and 16 MHz at ff_hot. The last three are recorded in `doc/crossings.rst`.
 
 ## CPU
@@ -98,7 +100,7 @@ The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 
 
 The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with up to eight runs side by side on 8 cores, so a run takes longer there than alone, and the column sums to more than the CPU time that the run measured.
 
-The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest. The whole .ci/run on the commit named below took 172.6 CPU-minutes, under the 180 allowed, and its longest calibrate run 6.4 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The same benches took 160.3 CPU-minutes on 20a1469 on this machine, 232.6 in a clean-clone run on 93c10b1, whose circuits differ only in the resistors that join the damping leads' tail lines to itune, on another machine of this kind, and 265.9 on b93a1fd with calibrate runs of up to 12.2 minutes, so the whole figure moves with the host by more than its margin and stays listed (`ci_cpu`). Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest. The whole .ci/run on the commit named below took 172.6 CPU-minutes, under the 180 allowed, and its longest calibrate run 6.4 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The same benches took 160.3 CPU-minutes on 20a1469 on this machine, 232.6 in a clean-clone run on 93c10b1, whose circuits differ only in the resistors that join the damping leads' tail lines to itune, on another machine of this kind, and 265.9 on b93a1fd with calibrate runs of up to 12.2 minutes, so the whole figure moves with the host by more than its margin and stays listed (`ci_cpu`). Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The `fsm_flow` bench, which is newer than that run, took 3.7 CPU-minutes and 3.7 minutes of wall time alone, because the flow runs on one thread, and its `minutes` is 15. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
@@ -131,8 +133,9 @@ From the same clean-clone CI run on commit 8401484, whose .ci/run took 172.6 CPU
 | `cells/` | one SPICE subcircuit a block; `biquad`, `hopin_analog` and `hopin` are parents |
 | `layout/` | the klayout.db script that draws the biquad core, and the folding of its extraction |
 | `rtl/` | the calibration FSM in SystemVerilog |
-| `benches/` | ngspice decks and the command benches `calibrate` and `response` |
-| `hopin/` | bench plumbing and the measurement code (tone fits, notch search, cycle counts) |
+| `benches/` | ngspice decks and the command benches `calibrate`, `response` and `fsm_flow` |
+| `hopin/` | bench plumbing and the measurement code (tone fits, notch search, cycle counts, flow and timing reports) |
+| `flow/` | the OpenROAD flow configuration and constraints of the calibration FSM |
 | `tests/` | tests of the measurement code, and the FSM's Icarus self-check |
 | `signoff/` | the sign-off configurations (the models configuration of the whole circuit and the analog configuration of the drawn core), the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure log, core budget table and crossing runs |
