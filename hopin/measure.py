@@ -143,3 +143,70 @@ def word(levels, threshold):
             raise MeasureError("a bit level is not finite")
         value |= (1 if level > threshold else 0) << position
     return value
+
+
+def path_timing(t, source, output, threshold, amplitude, frequency):
+    """Delay and input-referred offset of a limiting path driven by a sine.
+
+    output = sign(source + offset), delayed by delay, in either polarity. The
+    output edge that follows a rising crossing of source comes offset / slope
+    early and the one after a falling crossing as much late, so their mean is
+    the delay and half their difference, times the slope at the crossing, is
+    the offset. Every source crossing in the record counts, and each needs an
+    output edge within half a period after it.
+    """
+    t = np.asarray(t, dtype=float)
+    source = np.asarray(source, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if t.shape != source.shape or t.shape != output.shape or t.size < 8:
+        raise MeasureError("path timing needs matching vectors of 8 or more points")
+    if amplitude <= 0 or frequency <= 0:
+        raise MeasureError("path timing needs a positive amplitude and frequency")
+    half_period = 0.5 / frequency
+    up = rising_edges(t, source, 0.0)
+    down = rising_edges(t, -source, 0.0)
+    edges = sorted(rising_edges(t, output, threshold) + rising_edges(t, -output, -threshold))
+    if len(up) < 2 or len(down) < 2:
+        raise MeasureError("the source crosses zero fewer than twice each way")
+
+    def lags(crossings):
+        found = []
+        for crossing in crossings:
+            later = [edge - crossing for edge in edges if 0 <= edge - crossing < half_period]
+            if not later:
+                raise MeasureError(f"no output edge within half a period after {crossing:.4g} s")
+            found.append(min(later))
+        return float(np.mean(found))
+
+    after_up, after_down = lags(up), lags(down)
+    slope = 2 * math.pi * frequency * amplitude
+    return 0.5 * (after_up + after_down), 0.5 * (after_down - after_up) * slope
+
+
+def odd_polynomial(v, i):
+    """Linear term and relative cubic term c3 of i = a1 (v - c3 v^3), from an odd fit to the fifth power."""
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if v.ndim != 1 or v.shape != i.shape or v.size < 5 or not np.all(np.isfinite(i)):
+        raise MeasureError("the fit needs matching finite vectors of 5 or more points")
+    if v.max() <= 0 or v.min() >= 0:
+        raise MeasureError("the sweep must span both signs")
+    basis = np.stack([np.ones_like(v), v, v ** 3, v ** 5], axis=1)
+    (_, a1, a3, _), *_ = np.linalg.lstsq(basis, i, rcond=None)
+    if a1 == 0:
+        raise MeasureError("no linear term")
+    return a1, -a3 / a1
+
+
+def edge_gain(t, output, threshold, input_slope):
+    """Least slope of the output's edges through threshold, over the input's slope at its crossings."""
+    t = np.asarray(t, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if t.shape != output.shape or t.size < 2 or input_slope <= 0:
+        raise MeasureError("edge gain needs matching vectors and a positive input slope")
+    above = output >= threshold
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if crossings.size < 2:
+        raise MeasureError("the output has fewer than two edges")
+    slopes = np.abs(np.diff(output)[crossings] / np.diff(t)[crossings])
+    return float(slopes.min()) / input_slope

@@ -50,10 +50,12 @@ def negated(stimulus):
     return " ".join(result).replace(" )", ")")
 
 
-def analog_deck(corner, code, half, control, analyses, stimulus="dc 0 ac 0.5", q=1, includes=None, supplies=""):
+def analog_deck(corner, code, half, control, analyses, stimulus="dc 0 ac 0.5", q=1, includes=None, supplies="",
+                tones=None):
     """hopin_analog with its controls held by DC levels and the signal pins driven from 50 ohm.
 
-    includes replaces the usual netlist lines, and supplies adds lines after the supply source.
+    includes replaces the usual netlist lines, supplies adds lines after the supply source, and tones
+    replaces the 50 ohm terminations of the tone pins.
     """
     vdd = corner.vdd
     bits = levels(code, 8, vdd)
@@ -62,6 +64,8 @@ def analog_deck(corner, code, half, control, analyses, stimulus="dc 0 ac 0.5", q
     q0, q1 = levels(q, 2, vdd)
     if includes is None:
         includes = corner.includes(["biquad", "hopin_analog"])
+    if tones is None:
+        tones = "rtonep tone_p 0 50\nrtonen tone_n 0 50"
     return f"""hopin analog at a fixed code
 {includes}
 vdd vdd 0 {vdd}
@@ -79,8 +83,7 @@ vinp source_p 0 {stimulus}
 vinn source_n 0 {negative}
 rinp source_p in_p 50
 rinn source_n in_n 50
-rtonep tone_p 0 50
-rtonen tone_n 0 50
+{tones}
 xdut in_p in_n tone_p tone_n out_p out_n enable c0 c1 c2 c3 c4 c5 c6 c7 half tone_sel swap lim_en
 + q0 q1 pd vdd vss hopin_analog
 {OUTPUT_LOAD}

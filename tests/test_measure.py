@@ -117,3 +117,64 @@ def test_short_or_garbled_waveform_fails():
         measure.tone_fit(t[::-1], np.sin(t), 20e6, periods=1)
     with pytest.raises(measure.MeasureError):
         measure.tone_fit(t, np.sin(t)[:50], 20e6, periods=1)
+
+
+def test_path_timing_delay_and_offset():
+    frequency, amplitude = 20e6, 0.02
+    t = np.linspace(0, 400e-9, 40001)
+    source = amplitude * np.sin(2 * np.pi * frequency * t)
+    for delay, offset in ((1.5e-9, 0.002), (0.4e-9, -0.001)):
+        shifted = amplitude * np.sin(2 * np.pi * frequency * (t - delay))
+        output = np.where(shifted + offset > 0, 1.8, 0.0)
+        found_delay, found_offset = measure.path_timing(t, source, output, 0.9, amplitude, frequency)
+        assert abs(found_delay - delay) < 20e-12
+        assert abs(found_offset - offset) < 0.05 * abs(offset)
+
+
+def test_path_timing_inverting_path():
+    frequency, amplitude = 16e6, 0.02
+    t = np.linspace(0, 500e-9, 50001)
+    source = amplitude * np.sin(2 * np.pi * frequency * t)
+    shifted = amplitude * np.sin(2 * np.pi * frequency * (t - 2e-9))
+    output = np.where(shifted + 0.001 > 0, 0.0, 1.8)
+    delay, offset = measure.path_timing(t, source, output, 0.9, amplitude, frequency)
+    assert abs(delay - 2e-9) < 20e-12
+    assert abs(offset - 0.001) < 0.05 * 0.001
+
+
+def test_path_timing_without_output_edges_fails():
+    t = np.linspace(0, 400e-9, 4001)
+    source = 0.02 * np.sin(2 * np.pi * 20e6 * t)
+    with pytest.raises(measure.MeasureError):
+        measure.path_timing(t, source, np.zeros_like(t), 0.9, 0.02, 20e6)
+
+
+def test_odd_polynomial_known_answer():
+    v = np.linspace(-0.15, 0.15, 31)
+    i = 2e-4 * (v - 3.0 * v ** 3)
+    a1, c3 = measure.odd_polynomial(v, i)
+    assert abs(a1 - 2e-4) < 1e-9
+    assert abs(c3 - 3.0) < 1e-6
+    a1, c3 = measure.odd_polynomial(v, -i)
+    assert abs(a1 + 2e-4) < 1e-9 and abs(c3 - 3.0) < 1e-6
+
+
+def test_odd_polynomial_one_sided_fails():
+    v = np.linspace(0.0, 0.15, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.odd_polynomial(v, v)
+
+
+def test_edge_gain_known_answer():
+    t = np.linspace(0, 100e-9, 10001)
+    ramp = np.clip(1e9 * (t - 20e-9), 0, 1.8)
+    fall = np.clip(1.8 - 2e9 * (t - 60e-9), 0, 1.8)
+    output = np.minimum(ramp, fall)
+    assert abs(measure.edge_gain(t, output, 0.9, 1e7) - 100) < 1e-6
+    assert abs(measure.edge_gain(t, output[::-1], 0.9, 1e7) - 100) < 1e-6
+
+
+def test_edge_gain_without_edges_fails():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_gain(t, np.zeros_like(t), 0.9, 1e7)
