@@ -30,11 +30,64 @@ test: test-python test-rtl
 test-python:
 	python3 -m pytest -q tests
 
-test-rtl: rtl
+test-rtl: rtl build/model/model_check.vvp
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/hopin_fsm_tb.vvp tests/rtl/hopin_fsm_tb.sv rtl/hopin_fsm.sv
 	vvp -n build/rtl/hopin_fsm_tb.vvp | tee build/rtl/hopin_fsm_tb.log
 	@tail -n 1 build/rtl/hopin_fsm_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
+	vvp -n build/model/model_check.vvp +params=$(SYNTHETIC_PARAMS) | tee build/model/model_check.log
+	@tail -n 1 build/model/model_check.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
+
+# real-number model of the biquad, limiters and phase detector around the FSM
+MODEL_SOURCES := model/hopin_params.sv model/hopin_input.sv model/hopin_biquad.sv \
+	model/hopin_limiter.sv model/hopin_phase_detector.sv model/hopin_model.sv rtl/hopin_fsm.sv
+SYNTHETIC_PARAMS := tests/cases/model_params_synthetic.txt
+PARAMS ?= $(SYNTHETIC_PARAMS)
+Q ?= 1
+
+.PHONY: model model_calibrate model_im3 model_linearity synthetic_params fsm_bench fsm_reset
+
+model: build/model/hopin_run.vvp
+
+build/model/hopin_run.vvp: $(MODEL_SOURCES) model/hopin_run.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/model/model_check.vvp: $(MODEL_SOURCES) tests/rtl/hopin_model_check.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/model/fsm_bench.vvp: $(MODEL_SOURCES) tests/rtl/hopin_fsm_bench.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/model/fsm_reset.vvp: $(MODEL_SOURCES) tests/rtl/hopin_fsm_reset.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# one calibration of the model, at FTONE
+model_calibrate: model
+	vvp -n build/model/hopin_run.vvp +params=$(PARAMS) +ftone=$(FTONE) +q=$(Q)
+
+# IM3 at a fixed CODE and HALF; RECORD_US lengthens the record
+model_im3: model
+	vvp -n build/model/hopin_run.vvp +params=$(PARAMS) +im3 +code=$(CODE) +half=$(HALF) +q=$(Q) \
+		$(if $(RECORD_US),+record_us=$(RECORD_US))
+
+# w0 at every band and kept value
+model_linearity: model
+	vvp -n build/model/hopin_run.vvp +params=$(PARAMS) +linearity
+
+synthetic_params:
+	python3 scripts/synthetic_params.py $(SYNTHETIC_PARAMS)
+
+# The bench exits 0 once it has run every case, failed or not, and its figure
+# failures carries the verdict. The reset test exits 1 on an unknown output.
+fsm_bench: build/model/fsm_bench.vvp
+	vvp -n build/model/fsm_bench.vvp +params=$(SYNTHETIC_PARAMS)
+
+fsm_reset: build/model/fsm_reset.vvp
+	vvp -n build/model/fsm_reset.vvp +params=$(SYNTHETIC_PARAMS)
 
 signoff: rtl extracted
 	signoff run $(CONFIG)

@@ -78,8 +78,10 @@ Plan review
      - A 256-cycle hold-off from enable, an early request latched, and an edge detector
        that starts from 1.
      - The Icarus self-check ``tests/rtl/hopin_fsm_tb.sv`` (early request, held through
-       reset, twice, during a calibration, no tone), run by ``make test``. The locked
-       ``fsm_bench`` and ``fsm_reset`` benches come later and are listed.
+       reset, twice, during a calibration, no tone), run by ``make test``, and the same
+       cases around the real-number model in ``fsm_bench`` (row ``logic_bench``, listed
+       for its offset misses, every one of these cases passing), and the reset test
+       ``fsm_reset`` (row ``logic_reset``, met).
    * - R7
      - The HD3 budget credited the loop with 12 dB on the tuned cells, but gm1 and gm4 reach
        the output only about 3 dB down, giving -38.8 dBc.
@@ -464,8 +466,10 @@ E2 and E4 in their first form, and the Fix column says where the circuit stands.
        inside it, in 275 cycles. Built.
      - 60 band-boundary cases (three boundaries, five tones, four offsets) and 24 drawn
        tones in the FSM's Icarus self-check (``tests/rtl/hopin_fsm_tb.sv``, ``make test``);
-       the ``notch_frequency`` rows (met). Model cases at each boundary come with the model
-       listed in ``signoff/pending``.
+       the ``notch_frequency`` rows (met). Model cases at each boundary, with and without
+       3-sigma limiter offsets, in ``fsm_bench`` (all met; the row ``logic_bench`` is listed
+       for misses with offsets at tones 7 to 12% above a band-trial tone, HOPIN real-number
+       model, Results).
    * - E2
      - Integer unit counts (3, 4, 5 and 7 at the first cut's scale) give band steps of
        1.33, 1.25 and 1.40, so a DAC span of 1.31 leaves a 7.1% gap at one boundary.
@@ -560,8 +564,10 @@ the cells, the FSM, the main benches and the failure log.
        and the bp common-mode loop drives 21 units.
      - moderate
      - Tuning and stability benches at q = 00 and 11, and a calibration at Q = 0.5 and 4.
-       Not built yet.
-     - None yet.
+       Not built yet on transistors.
+     - ``fsm_bench`` calibrates the model at every q setting on its synthetic parameters
+       (met without offsets; at q = 00 with 3-sigma limiter offsets two of three tones
+       miss, listed under ``logic_bench``). No transistor bench at q = 00 or 11 yet.
 
 Cases found on the drawn core
 -----------------------------

@@ -82,11 +82,13 @@ Run the main job, a whole-circuit calibration at the typical corner to a 20 MHz 
 
     make calibrate
 
-Run the tests, as CI does (measurement code in Python, and the FSM's self-check in Icarus):
+Run the tests, as CI does (measurement code and the model's run top in Python, and the FSM's self-check and the model's known-answer check in Icarus):
 
     make test
 
 `make bench BENCH=name CORNER=ss_cold` runs any bench at one corner (`FTONE=24e6` sets the tone for `calibrate` and `response`), and `make signoff` runs the whole sign-off of the models configuration. `make layout` draws the biquad core into `build/layout/biquad.gds` (never committed), which `signoff/biquad.toml` checks with Magic DRC, KLayout DRC and netgen LVS. `make extracted` then has signoff extract it with Magic and folds the result with `layout/fold.py` into `build/extracted/biquad_folded.spice`: the parallel fingers of each device become one instance with `m`, and couplings under 0.1 fF move to ground at both ends. The models configuration simulates the core from that netlist, and signoff matches it against the schematic before every run. The core's own configuration simulates Magic's netlist as it is. The targets that simulate build it first. CI (`.ci/run`) installs the Python packages, runs `make test`, builds the layout and its extraction, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots, and `make layout_png` the layout picture.
+
+The calibration FSM also runs inside a real-number model of the biquad, limiters and phase detector in Icarus (`model/`, described in `doc/model.rst`). `make fsm_bench` runs the logic bench around the model and `make fsm_reset` the reset test, both on the model's synthetic parameter file, and signoff runs them as the benches `fsm_bench` and `fsm_reset`. `make model_calibrate FTONE=20e6`, `make model_im3 CODE=153 HALF=1` and `make model_linearity` run the model's three modes on the file that `PARAMS` names (the synthetic one unless set).
 
 Four targets run outside CI: `make budget` writes the core budget table (`doc/budget.rst`) from a run at tt, `make crossings` runs each block's bench and a common-mode kick (`cm_kick`) at the crossing corners of `benches/crossings.toml`, `make crossings_range` runs the tuning range at every crossing of the supply and temperature ends and a calibration at each range end, and `make range_end_mismatch` runs mismatch calibrations at 24 MHz at ss_cold and 16 MHz at ff_hot. The last three are recorded in `doc/crossings.rst`.
 
@@ -98,7 +100,7 @@ The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 
 
 The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with up to eight runs side by side on 8 cores, so a run takes longer there than alone, and the column sums to more than the CPU time that the run measured.
 
-The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest. The whole .ci/run on the commit named below took 172.6 CPU-minutes, under the 180 allowed, and its longest calibrate run 6.4 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The same benches took 160.3 CPU-minutes on 20a1469 on this machine, 232.6 in a clean-clone run on 93c10b1, whose circuits differ only in the resistors that join the damping leads' tail lines to itune, on another machine of this kind, and 265.9 on b93a1fd with calibrate runs of up to 12.2 minutes, so the whole figure moves with the host by more than its margin and stays listed (`ci_cpu`). Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest. The whole .ci/run on the commit named below took 172.6 CPU-minutes, under the 180 allowed, and its longest calibrate run 6.4 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The same benches took 160.3 CPU-minutes on 20a1469 on this machine, 232.6 in a clean-clone run on 93c10b1, whose circuits differ only in the resistors that join the damping leads' tail lines to itune, on another machine of this kind, and 265.9 on b93a1fd with calibrate runs of up to 12.2 minutes, so the whole figure moves with the host by more than its margin and stays listed (`ci_cpu`). Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The logic benches are not in the table yet: `fsm_bench` took 42 CPU-seconds and `fsm_reset` 2 in runs alone on this machine, and the signoff fault run of `fsm_bench` repeats the 42 seconds. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
@@ -131,8 +133,9 @@ From the same clean-clone CI run on commit 8401484, whose .ci/run took 172.6 CPU
 | `cells/` | one SPICE subcircuit a block; `biquad`, `hopin_analog` and `hopin` are parents |
 | `layout/` | the klayout.db script that draws the biquad core, and the folding of its extraction |
 | `rtl/` | the calibration FSM in SystemVerilog |
+| `model/` | the real-number model around the FSM and its run top |
 | `benches/` | ngspice decks and the command benches `calibrate` and `response` |
 | `hopin/` | bench plumbing and the measurement code (tone fits, notch search, cycle counts) |
-| `tests/` | tests of the measurement code, and the FSM's Icarus self-check |
+| `tests/` | tests of the measurement code and the model, the FSM's Icarus self-check, and the logic bench and reset test around the model |
 | `signoff/` | the sign-off configurations (the models configuration of the whole circuit and the analog configuration of the drawn core), the locked limits and the pending list |
-| `doc/` | datasheet, design review, failure log, core budget table and crossing runs |
+| `doc/` | datasheet, design review, failure log, core budget table, crossing runs and the model |
