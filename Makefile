@@ -96,13 +96,19 @@ fsm_reset: build/model/fsm_reset.vvp
 signoff: rtl extracted
 	signoff run $(CONFIG)
 
-# datasheet plots from one response and one calibrate run at tt, 20 MHz
+# datasheet plots: the notch at three corners, the calibration trace and w0 from the model
+space := $(subst ,, )
+comma := ,
+SIM_RUNS := build/signoff/hopin.sim
+RESPONSE_RUNS := $(subst $(space),$(comma),$(foreach corner,tt ss_cold ff_hot,$(SIM_RUNS).response/spec/response/$(corner)_ftone_20000000.0))
+
 plots: rtl extracted
 	python3 -m pip install --quiet --no-cache-dir matplotlib
-	signoff sim $(CONFIG) response --corner tt --at ftone=20e6 --samples 0
+	signoff sim $(CONFIG) response --corner tt,ss_cold,ff_hot --at ftone=20e6 --samples 0 -j 3
 	signoff sim $(CONFIG) calibrate --corner tt --at ftone=20e6 --samples 0
-	python3 scripts/plots.py build/signoff/hopin.sim.response/spec/response/tt_ftone_20000000.0 \
-		build/signoff/hopin.sim.calibrate/spec/calibrate/tt_ftone_20000000.0 doc
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	python3 scripts/plots.py $(RESPONSE_RUNS) $(SIM_RUNS).calibrate/spec/calibrate/tt_ftone_20000000.0 \
+		$(SIM_RUNS).model/spec/model/tt doc
 
 pending:
 	@cat signoff/pending

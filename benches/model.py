@@ -18,6 +18,7 @@ TONES = (16e6, 20e6, 24e6)
 STEPS = 128
 BANDS = 4
 ANCHOR = 0
+TOP = 127
 W0_UNITS = 5
 TONE_PEAK = 0.1
 LIMITER_TONE = 20e6
@@ -29,8 +30,10 @@ CUBIC_SPAN = 0.15
 DELTA = 2e-3
 TUNE_POINTS = 25
 IM3_TONE = 20e6
-MODEL_SOURCES = sorted(os.path.join(ROOT, "model", name) for name in os.listdir(os.path.join(ROOT, "model"))
-                       if name.endswith(".sv")) if os.path.isdir(os.path.join(ROOT, "model")) else []
+# the package of parameters first, as the Makefile orders them
+MODEL_SOURCES = [os.path.join(ROOT, "model", f"hopin_{name}.sv")
+                 for name in ("params", "input", "biquad", "limiter", "phase_detector", "model")]
+RUN_TOP = os.path.join(ROOT, "model", "hopin_run.sv")
 FSM = os.path.join(ROOT, "rtl", "hopin_fsm.sv")
 
 
@@ -202,17 +205,14 @@ wrdata {corner.path('limiter.txt')} v(vip,vin) v(bpp,bpn) v(outa) v(outb)
 
 
 def anchor_analyses(corner, vdd):
-    """Notch of each band at the anchor value, then the tone's level at vi with the tone selected."""
+    """Notch of each band at the anchor value and of band 0 at the top value, then the tone's level at vi."""
     lines = ["option reltol=1e-5 vntol=1e-9 abstol=1e-15"]
-    code = ANCHOR // 2
-    for bit, level in enumerate(levels(code, 6, vdd)):
-        lines.append(f"alter vc{bit} dc = {level}")
-    lines.append(f"alter vhalf dc = {vdd if ANCHOR & 1 else 0}")
-    for band in range(BANDS):
-        for bit, level in zip((6, 7), levels(band, 2, vdd)):
+    for name, band, kept in [(f"anchor_{band}", band, ANCHOR) for band in range(BANDS)] + [("anchor_top", 0, TOP)]:
+        for bit, level in enumerate(levels(kept // 2 + 64 * band, 8, vdd)):
             lines.append(f"alter vc{bit} dc = {level}")
+        lines.append(f"alter vhalf dc = {vdd if kept & 1 else 0}")
         lines.append("ac dec 1000 5e6 60e6")
-        lines.append(f"wrdata {corner.path(f'anchor_{band}.txt')} mag(v(out_p,out_n)/v(in_p,in_n))")
+        lines.append(f"wrdata {corner.path(name + '.txt')} mag(v(out_p,out_n)/v(in_p,in_n))")
         lines.append("destroy all")
     lines += [
         f"alter vtone dc = {vdd}",
@@ -322,11 +322,13 @@ def anchors(corner):
         notches.append(f_notch)
         # at the notch |H| = alpha times the passband gain
         alphas.append(10 ** (notch_db / 20) / passband)
+    sweep = measure.read_table(corner.path("anchor_top.txt"), 2)
+    top, _ = measure.notch(sweep[:, 0], sweep[:, 1])
     level = measure.read_table(corner.path("tone_level.txt"), 2)
-    return notches, alphas, 2 * TONE_PEAK * float(level[0, 1])
+    return notches, top, alphas, 2 * TONE_PEAK * float(level[0, 1])
 
 
-def write_parameters(path, corner, notches, tables, terms, alphas, amplitude, paths, gain):
+def write_parameters(path, corner, notches, tables, terms, alphas, amplitude, paths, gain, exponent):
     rows = [
         "# HOPIN model parameters, written by benches/model.py from block runs at corner " + corner.name,
         "w0_anchor_hz " + " ".join(f"{value:.9e}" for value in notches),
@@ -343,15 +345,14 @@ def write_parameters(path, corner, notches, tables, terms, alphas, amplitude, pa
                               ("lim_offset_vi_v", "vi", 1), ("lim_offset_bp_v", "bp", 1)):
         rows.append(key + " " + " ".join(f"{paths[(source, state)][item]:.9e}" for state in (0, 1)))
     rows.append(f"lim_gain {gain:.9e}")
+    rows.append(f"w0_exponent {exponent:.9e}")
     with open(path, "w") as handle:
         handle.write("\n".join(rows) + "\n")
 
 
 def compile_model(corner):
-    if not MODEL_SOURCES:
-        raise BenchError("model/ holds no SystemVerilog sources")
     image = corner.path("model.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-s", "hopin_run", "-o", image, FSM] + MODEL_SOURCES,
+    result = subprocess.run(["iverilog", "-g2012", "-o", image] + MODEL_SOURCES + [FSM, RUN_TOP],
                             capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(image):
         raise BenchError("iverilog failed on the model: " + result.stderr.strip()[:400])
@@ -380,10 +381,13 @@ def figure(figures, key, run):
 def run():
     corner = Corner()
     tables, terms = transconductors(corner)
-    notches, alphas, amplitude = anchors(corner)
+    notches, top, alphas, amplitude = anchors(corner)
+    # w0 follows a power of gm a little under one, from the two ends of band 0
+    exponent = math.log(top / notches[0]) / math.log(tables["gm_w0"][TOP] / tables["gm_w0"][ANCHOR])
+    emit("w0_exponent", exponent)
     paths, gain = limiter_paths(corner, amplitude)
     parameters = corner.path("parameters.txt")
-    write_parameters(parameters, corner, notches, tables, terms, alphas, amplitude, paths, gain)
+    write_parameters(parameters, corner, notches, tables, terms, alphas, amplitude, paths, gain, exponent)
 
     image = compile_model(corner)
     kept = []

@@ -55,9 +55,13 @@ With the kept value s = 2 code[5:0] + half (0 to 127) and the band b = code[7:6]
 
     gm3 = gm4 = 5 gm_w0[s]
     gm1 = gm2 = n gm_q[s],   n = 8, 4, 2, 1 for q = 0, 1, 2, 3
-    C        = 5 gm_w0[anchor] / (2 pi w0_anchor_hz[b])
+    w0       = 2 pi w0_anchor_hz[b] (gm_w0[s] / gm_w0[anchor])^k
+    C        = 5 gm_w0[s] / w0
 
-so that w0 = w0_anchor_hz[b] gm_w0[s] / gm_w0[anchor] and Q = 5 gm_w0[s] / (n gm_q[s]).
+so that Q = 5 gm_w0[s] / (n gm_q[s]). The exponent k (``w0_exponent``) is a little
+under one on the transistors, 0.92 to 0.94 in the ``model`` bench's runs, because the load
+on bp and lp grows with the tune current. With k = 1, w0 followed gm_w0 alone and the
+model's notch lay 0.6 to 1.5% above the transistors' at the model's codes at tt and ff_hot.
 The sum is given in units of gmf into a load of 1/gmf, so the notch's passband gain is
 1. alpha is the band's value at its anchor and holds over the whole band.
 
@@ -133,16 +137,69 @@ status 1, before any figure is printed.
    * - ``lim_gain``
      - 1
      - small-signal gain of the limiters (read, not used)
+   * - ``w0_exponent``
+     - 1
+     - k, the power of gm_w0 that w0 follows
 
 ``tests/cases/model_params_synthetic.txt`` is written by ``scripts/synthetic_params.py``
 (``make synthetic_params``). Its bands step by 1.16 in w0, from 13.0 MHz at the bottom of
 band 0 to 29.6 MHz at the top of band 3. The DAC follows the law of eighths (137 base
 cells, 2 cells a code in the first eighth and one more in each eighth after it, half a
 local slope for the half step), gm follows the 0.3 power of the tail current, and
-gm_q = 1.25 gm_w0, so Q is exactly 0.5, 1, 2 and 4. The tone is 400 mVpp at the pins
+gm_q = 1.25 gm_w0, so Q is exactly 0.5, 1, 2 and 4, and k is 1. The tone is 400 mVpp at the pins
 16 dB down (31.7 mV peak at vi), alpha and the offsets are zero and both delays 0.5 ns.
 The cubic terms (1.1 for a q unit, 0.28 for a w0 unit and 0.3 for the summer) are
 estimates from the tuned cell's HD3, not fits.
+
+Parameters from block runs
+--------------------------
+
+The ``model`` bench (``benches/model.py``) writes the parameter file at the corner that
+signoff gives it, from four ngspice runs on the netlists that signoff hands the bench. The
+biquad core is the extracted one and every other block is its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit and analysis
+     - Parameters
+   * - ``dac``
+     - the bias cell, the DAC and ``core_bias``, whose diode sets the tune line; a DC sweep
+       of the code with the half step off and on
+     - the tune line at each of the 128 kept values
+   * - ``cells``
+     - ``core_bias`` with the tune line forced, a q unit, gm3's five w0 units and gmf, each
+       with its common-mode loop and its outputs shorted through 10 Ohm; 25 tune levels
+       over the range of the ``dac`` run at -1 and +1 mV of differential input, then a DC
+       sweep of +-150 mV differential at the middle kept value
+     - ``gm_q`` and ``gm_w0`` at each kept value (a cubic through the four nearest
+       levels), and the cubic terms from an odd fit to the fifth power
+   * - ``anchors``
+     - the analog part with its 50 Ohm sources and 2 pF and 10 kOhm loads, .ac from 5 to
+       60 MHz at 1000 points a decade at code 0 of each band and at the top of band 0;
+       then the tone selected and .ac at 20 MHz from the tone pins
+     - ``w0_anchor_hz`` (the notch), ``alpha`` (the notch's gain over the 5 MHz gain),
+       ``w0_exponent`` from the top of band 0, and ``tone_vi_v`` for the 400 mVpp tone
+       of the ``calibrate`` bench
+   * - ``limiter``
+     - taps, swap, both limiters and the flip-flop, driven with vi and bp in phase at
+       20 MHz and at ``tone_vi_v``, swap low for 0.8 us and then high
+     - for each path and swap state the delay (the mean of the output edge's lag after
+       a rising and after a falling crossing) and the offset (half their difference
+       times the input's slope); ``lim_gain`` as the least output edge slope over the
+       input's slope
+
+The bench then compiles the model and calibrates it at 16, 20 and 24 MHz at q = 1, and
+runs .ac of the analog part at each kept code of the model, 2401 points over +-8% of the
+model's notch. It prints the kept values (``model_code_16mhz`` and so on, as twice the
+code plus the half step), ``agreement_16mhz_pct`` and so on (the model's notch against the
+transistors' at the same code), their largest, ``notch_agreement_pct``, which the
+``model_agreement`` row holds to 0.5%, ``transistor_error_16mhz_pct`` and so on (the
+transistors' notch at the model's code against the tone) and ``w0_exponent``. Last comes
+``im3_dbc``, the model's IM3 at the kept code for 20 MHz, which is an estimate of the
+model and not a transistor figure. The limiter offsets at the sign-off corners carry no
+mismatch, so the model's calibrations there test its tuning law, not the offsets' effect.
 
 Running the model
 -----------------

@@ -40,7 +40,7 @@ module hopin_biquad (
         gm4 = gm3;
         gmf = 1.0;
         gms = gmf * gm2 * (1.0 - alpha[band]) / gm1;
-        cap = capacitance(band);
+        cap = capacitance(band, kept);
     endtask
 
     // node equations

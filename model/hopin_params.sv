@@ -5,6 +5,7 @@ package hopin_params;
 
     real w0_anchor_hz[4];
     int  anchor;
+    real w0_exponent;
     real gm_w0[KEPT_VALUES];
     real gm_q[KEPT_VALUES];
     real cubic_w0;
@@ -89,12 +90,13 @@ package hopin_params;
         return text.atoreal();
     endfunction
 
-    localparam int KEYS = 14;
+    localparam int KEYS = 15;
 
     string key_names[KEYS] = '{"w0_anchor_hz", "anchor", "gm_w0", "gm_q", "cubic_w0", "cubic_q",
                                "cubic_sum", "alpha", "tone_vi_v", "lim_delay_vi_s",
-                               "lim_delay_bp_s", "lim_offset_vi_v", "lim_offset_bp_v", "lim_gain"};
-    int key_values[KEYS] = '{4, 1, KEPT_VALUES, KEPT_VALUES, 1, 1, 1, 4, 1, 2, 2, 2, 2, 1};
+                               "lim_delay_bp_s", "lim_offset_vi_v", "lim_offset_bp_v", "lim_gain",
+                               "w0_exponent"};
+    int key_values[KEYS] = '{4, 1, KEPT_VALUES, KEPT_VALUES, 1, 1, 1, 4, 1, 2, 2, 2, 2, 1, 1};
 
     function automatic int key_index(input string key);
         for (int i = 0; i < KEYS; i++)
@@ -126,6 +128,7 @@ package hopin_params;
             11: for (int i = 0; i < 2; i++) lim_offset_vi_v[i] = number(i + 1);
             12: for (int i = 0; i < 2; i++) lim_offset_bp_v[i] = number(i + 1);
             13: lim_gain = number(1);
+            14: w0_exponent = number(1);
         endcase
     endfunction
 
@@ -181,6 +184,7 @@ package hopin_params;
             check_positive("gm_q", gm_q[i]);
         end
         check_positive("tone_vi_v", tone_vi_v);
+        check_positive("w0_exponent", w0_exponent);
     endtask
 
     // tuning law
@@ -188,17 +192,19 @@ package hopin_params;
         return 2 * int'(code[5:0]) + int'(half);
     endfunction
 
+    // The load on bp and lp rises with the tune current, so w0 follows a power of gm a
+    // little under one, measured on the transistors at both ends of band 0.
     function automatic real w0_hz(input int band, input int kept);
-        return w0_anchor_hz[band] * gm_w0[kept] / gm_w0[anchor];
+        return w0_anchor_hz[band] * (gm_w0[kept] / gm_w0[anchor]) ** w0_exponent;
     endfunction
 
     function automatic real notch_hz(input logic [7:0] code, input logic half);
         return w0_hz(int'(code[7:6]), kept_value(code, half));
     endfunction
 
-    // one band's integrating capacitance, from its anchor
-    function automatic real capacitance(input int band);
-        return W0_UNITS * gm_w0[anchor] / (2.0 * 3.14159265358979323846 * w0_anchor_hz[band]);
+    // integrating capacitance of a band at a kept value, gm3 over w0
+    function automatic real capacitance(input int band, input int kept);
+        return W0_UNITS * gm_w0[kept] / (2.0 * 3.14159265358979323846 * w0_hz(band, kept));
     endfunction
 
     // q units in gm1 and gm2
