@@ -199,17 +199,35 @@ parallel fingers of each device folded into one instance), and every other block
 its schematic. The drawn core's own configuration (``signoff/biquad.toml``) simulates
 Magic's netlist as it is, for its one row, net alpha at the two ends of the tuning range.
 
+Model and logic sign-off
+------------------------
+
+The calibration FSM is signed off against a real-number SystemVerilog model of the analog
+part, described in ``doc/model.rst``. At each sign-off corner the ``model`` bench takes the
+model's parameters from block runs (the DAC's tune line against the code, gm of the tuned
+units and their cubic terms, the notch of each band, the limiter paths' delays and
+offsets), calibrates the model at 16, 20 and 24 MHz and compares its notch with the
+transistors' at the same codes (row ``model_agreement``). The logic's self-checking bench
+(``fsm_bench``) and its reset test (``fsm_reset``) run the unchanged FSM around the model
+in Icarus. The ``fsm_flow`` bench takes the FSM through the stock OpenROAD flow on
+sky130hd at 40 MHz and times it at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+100 C) Liberty corners with a 5% derate. Their figures are in the README's results table.
+
 Plots
 -----
 
-``doc/notch_tt.png`` and ``doc/calibration_tt.png`` are written by ``scripts/plots.py``
-from one response and one calibrate run at tt and 20 MHz (biquad core extracted, other
-blocks schematic). The plots in this version come from those two runs of the clean-clone
-CI run named in the README, and ``make plots`` redraws them from runs of its own.
+``doc/notch.png``, ``doc/calibration_tt.png`` and ``doc/w0_code.png`` are written by
+``scripts/plots.py`` from the response runs at tt, ss_cold and ff_hot with the notch
+calibrated to 20 MHz, the calibrate run at tt and 20 MHz (biquad core extracted, other
+blocks schematic) and the model run at tt, whose parameters come from block runs at tt.
+The plots in this version come from those runs of the clean-clone CI run named in the
+README, and ``make plots`` redraws them from runs of its own.
 
-.. image:: notch_tt.png
+.. image:: notch.png
 
 .. image:: calibration_tt.png
+
+.. image:: w0_code.png
 
 ``doc/layout.png`` shows the drawn biquad core, written by ``make layout_png`` from the
 GDS that ``make layout`` builds.

@@ -933,3 +933,36 @@ Pending row left after its row was met
    signoff fails a pending row under which nothing fails, so the row was removed (commit
    20a1469). A pending row is now checked against the run that a circuit change is judged
    by before that change is committed.
+
+Model and logic
+---------------
+
+Model notch following gm alone
+   The first ``model`` bench took w0 of each band from its notch at code 0 and moved it
+   with gm of a w0 unit, measured alone. At tt and ff_hot the model's notch then lay 0.6%
+   to 1.5% above the transistors' at the model's codes, against 0.5%, and the error grew
+   with the code (at tt, w0 rose 1.209 times from code 0 to kept value 79 of band 3 while
+   gm rose 1.228 times). The load on bp and lp grows with the tune current, so w0 follows
+   gm to a power of about 0.93. The bench now takes that power from the notch at both
+   ends of band 0, and the model's capacitance follows from it. The agreement became
+   0.21% at tt, 0.39% at ss_cold and 0.25% at ff_hot in runs on the working tree.
+
+Code steps with the transconductors in place
+   The first ``model`` bench stepped the DAC through its 128 kept values with the tuned
+   units on the tune line, in one .ac each and then in a DC sweep of the code. Every step
+   needed ngspice's gmin stepping, and the runs took 48 to 54 s at tt. The cells see the
+   DAC only through the tune line, so the code is now swept with the DAC and the core's
+   tune diode alone, and the units are swept over a forced tune line at 25 levels, with
+   gm at each kept value from a cubic through the four nearest levels. The two ways agree
+   within 4e-7 of gm. The gain was smaller than hoped (43 s at tt on a loaded machine),
+   because the DAC's own code steps still need gmin stepping.
+
+Calibration under opposite 3-sigma limiter offsets
+   ``fsm_bench`` lists 8 misses of 102 cases on the model's synthetic parameters, all with
+   +2 mV on one limiter and -2 mV on the other. The FSM keeps the mean of two codes, which
+   is the code of the tone only where w0 is exponential in the code between them, and the
+   law of eighths raises its slope by one cell a code at every eighth. Two searches that
+   end on either side of such a step lie low by up to 0.3% beyond half a step. At q = 0
+   each search moves by about 12% of w0, and where the two band choices differ the
+   direct search of the lower band can stop at code 63. No attempt yet; ``logic_bench``
+   is listed.

@@ -391,6 +391,63 @@ differ, the direct search in the lower band can then need up to 29% above the ba
 code of the next band, while the lower band reaches only 23% above it. At 20 MHz that
 search stops at code 63 and the mean falls 1.05% low.
 
+The ``model`` bench in the clean-clone CI run on commit fb12a4f, biquad core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``w0_exponent``
+     - 0.936
+     - 0.946
+     - 0.921
+   * - kept value for 16, 20 and 24 MHz (band times 128 plus twice the code plus the half step)
+     - 168, 397, 469
+     - 283, 433, 479
+     - 163, 321, 467
+   * - ``agreement`` at 16, 20 and 24 MHz, %
+     - 0.017, 0.016, 0.213
+     - 0.113, 0.167, 0.387
+     - 0.255, 0.246, 0.046
+   * - ``notch_agreement_pct`` (row ``model_agreement``, at most 0.5)
+     - 0.213
+     - 0.387
+     - 0.255
+   * - transistors' notch at the model's code against the tone, %
+     - 0.029, 0.120, 0.046
+     - 0.126, 0.103, 0.242
+     - 0.525, 0.067, 0.037
+   * - ``im3_dbc``, model estimate at the code for 20 MHz
+     - -55.6
+     - -49.4
+     - -60.2
+   * - minutes of the run, first file to last, eight runs side by side
+     - 2.4
+     - 6.5
+     - 2.2
+
+Every model calibration took 275 cycles. The transistors' notch at the model's code for
+16 MHz at ff_hot lies 0.52% from the tone, which is the model's kept code and not a
+calibration of the transistors: the ``notch_frequency`` rows come from the ``calibrate``
+bench.
+
+Planted fault
+-------------
+
+``tests/faults/dac_half_step_four_cells.patch`` draws the half-step cell of the DAC's first
+slope with four cells, a slip that the model's ``dac`` run reads. In a run of the ``model``
+bench at tt on a copy of the working tree with the patch applied (the circuits of commit
+fb12a4f), ``gm_w0`` rose by 0.15 to 0.63% at every kept value with the half step and
+stayed within 1e-6 at the others. The model kept the same code for 20 MHz (band 3, code 6
+with the half step), and its notch there moved from 20.027 to 20.134 MHz, 0.67% above the
+tone. The transistors' notch at that code moved with it (0.65% above the tone against
+0.12%), so ``notch_agreement_pct`` stayed at 0.21%: the model and the transistors read the
+same DAC. In CI the fault is planted as a ``[[fault]]`` and caught by the DAC's own row,
+``dac_monotonic``, whose bench is the cheapest that it fails.
+
 Limits of the model
 -------------------
 

@@ -21,18 +21,7 @@ module hopin_model #(
     logic limited_a, limited_b;
     logic pd;
 
-    hopin_fsm fsm (
-        .clk(clk),
-        .enable(enable),
-        .cal_start(cal_start),
-        .pd(pd),
-        .code(code),
-        .half(half),
-        .tone_sel(tone_sel),
-        .swap(swap),
-        .lim_en(lim_en),
-        .cal_done(cal_done)
-    );
+    hopin_fsm fsm (.*);
 
     hopin_input source (
         .tone_sel(tone_sel)

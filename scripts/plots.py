@@ -8,6 +8,7 @@ Each response run folder is named after its corner (tt_ftone_20000000.0 and so o
 import os
 import subprocess
 import sys
+import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -45,7 +46,7 @@ def w0_plot(run, output):
     """w0 against the kept value from the model's +linearity mode on the run's parameters."""
     source = os.path.join(ROOT, "model")
     names = ["params", "input", "biquad", "limiter", "phase_detector", "model"]
-    image = os.path.join(run, "plot_model.vvp")
+    image = os.path.join(tempfile.mkdtemp(), "model.vvp")
     sources = [os.path.join(source, f"hopin_{name}.sv") for name in names]
     sources += [os.path.join(ROOT, "rtl", "hopin_fsm.sv"), os.path.join(source, "hopin_run.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", image] + sources, check=True)

@@ -18,6 +18,9 @@ END = "<!-- end of results -->"
 CONFIGS = ["signoff/hopin.limits.toml", "signoff/hopin.toml"]
 # benches that instantiate the biquad, which the models configuration takes from its extraction
 DRAWN = {"calibrate", "response", "passband", "stability", "startup", "biquad", "dac_step", "decision_noise", "tuning"}
+# benches whose figures come from the model or the logic
+OTHER = {"model": "model and extracted core", "fsm_bench": "logic and model", "fsm_reset": "logic",
+         "fsm_flow": "routed logic"}
 
 
 def sources():
@@ -27,7 +30,7 @@ def sources():
         with open(os.path.join(ROOT, config), "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
                 bench = row["figure"].split(".")[0]
-                result[row["about"]] = "extracted core" if bench in DRAWN else "schematic"
+                result[row["about"]] = OTHER.get(bench, "extracted core" if bench in DRAWN else "schematic")
     return result
 
 
@@ -47,7 +50,10 @@ def rows(table_path):
 def markdown(header, body, run, source):
     lines = [BEGIN, "", f"From {run}. A figure marked extracted core comes from a bench that "
              "simulates the biquad core from its extracted layout and every other block from its "
-             "schematic; a figure marked schematic comes from schematics alone. The Status column is "
+             "schematic; a figure marked schematic comes from schematics alone. The model's figures "
+             "come from the real-number model with its parameters from block runs, compared with the "
+             "extracted core; the logic's come from the FSM in Icarus, around the model, or through "
+             "the OpenROAD flow. The Status column is "
              "signoff's own wording, which reads \"on the schematic\" for the extracted-core "
              "figures as well; the Source column gives the netlists that the figure came from.", ""]
     lines.append("| " + " | ".join(header + ["Source"]) + " |")

@@ -21,18 +21,7 @@ module hopin_model_check;
     wire        lim_en;
     wire        cal_done;
 
-    hopin_model model (
-        .clk(clk),
-        .enable(enable),
-        .cal_start(cal_start),
-        .q(q),
-        .code(code),
-        .half(half),
-        .tone_sel(tone_sel),
-        .swap(swap),
-        .lim_en(lim_en),
-        .cal_done(cal_done)
-    );
+    hopin_model model (.*);
 
     int passed = 0;
     int failed = 0;

@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 22 December 2026 on commit 8401484 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each; the commit changes only documents after 5921d18, whose circuits it holds). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
+From the clean-clone CI run of 22 December 2026 on commit fb12a4f (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -34,19 +34,19 @@ From the clean-clone CI run of 22 December 2026 on commit 8401484 (.ci/run, sign
 | cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 275 | cycles | tt ftone=16000000.0 | 275 | 275 | met on the schematic | extracted core |
 | supply power, notch at 24 MHz, calibration idle | at most 5 | 5.0244 | mW | tt ftone=24000000.0 | 5.0244 | 5.0244 | missed on the schematic | extracted core |
 | notch depth at 20 MHz, stretch goal | at least 45 | 37.341 | dB | ff_hot ftone=20000000.0 | 37.341 | 49.352 | missed on the schematic (stretch) | extracted core |
-| IM3 for tones at 5 and 5.5 MHz, model estimate | no limit |  | dBc |  |  |  | not measured (stretch) | schematic |
-| model against transistors, calibrated notch frequency | at most 0.5 |  | % |  |  |  | not measured | schematic |
+| IM3 for tones at 5 and 5.5 MHz, model estimate | no limit | -55.633 | dBc | tt | -60.179 | -49.435 | measured on the schematic (stretch) | model and extracted core |
+| model against transistors, calibrated notch frequency | at most 0.5 | 0.38709 | % | ss_cold | 0.21281 | 0.38709 | met on the schematic | model and extracted core |
 | whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 38.51 | dB | tt ftone=20000000.0 | 38.51 | 38.51 | met on the schematic | extracted core |
 | whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 36.34 | dB | ff_hot ftone=20000000.0 | 36.34 | 38.51 | met on the schematic | extracted core |
 | least phase margin of every feedback amplifier loop | at least 45 | 59.229 | deg | ss_cold | 59.229 | 83.1 | met on the schematic | extracted core |
 | self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.606 | us | ss_cold | 2.3596 | 3.606 | met on the schematic | extracted core |
-| self-checking bench of the calibration logic around the model | at most 0 |  |  |  |  |  | not measured | schematic |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured | schematic |
-| routing and DRC violations of the calibration logic | at most 0 |  |  |  |  |  | not measured | schematic |
-| setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
-| hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
-| setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
-| hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
+| self-checking bench of the calibration logic around the model | at most 0 | 8 |  | tt | 8 | 8 | missed | logic and model |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
+| routing and DRC violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
+| setup slack at the slow corner with a 5% derate | at least 0 | 14.921 | ns | tt | 14.921 | 14.921 | met | routed logic |
+| hold slack at the slow corner with a 5% derate | at least 0 | 0.2151 | ns | tt | 0.2151 | 0.2151 | met | routed logic |
+| setup slack at the fast corner with a 5% derate | at least 0 | 22.447 | ns | tt | 22.447 | 22.447 | met | routed logic |
+| hold slack at the fast corner with a 5% derate | at least 0 | 0.1826 | ns | tt | 0.1826 | 0.1826 | met | routed logic |
 | least V_DS - V_DSAT of a tuned cell's stacked devices, 100 mV of signal | at least 50 | 15.622 | mV | ss_cold | 15.622 | 38.392 | missed on the schematic | schematic |
 | HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -51.238 | dBc | ff_hot | -52.833 | -51.238 | met on the schematic | schematic |
 | gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.07095 | % | ss_cold | -0.07095 | -0.054907 | missed on the schematic | schematic |
@@ -102,29 +102,35 @@ The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 
 
 The table gives each bench's time in the sign-off run named in it. Each run is one single-threaded process in its own folder, timed from the first file that it writes to the last (`scripts/cpu.py`), with up to eight runs side by side on 8 cores, so a run takes longer there than alone, and the column sums to more than the CPU time that the run measured.
 
-The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest. The whole .ci/run on the commit named below took 172.6 CPU-minutes, under the 180 allowed, and its longest calibrate run 6.4 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The same benches took 160.3 CPU-minutes on 20a1469 on this machine, 232.6 in a clean-clone run on 93c10b1, whose circuits differ only in the resistors that join the damping leads' tail lines to itune, on another machine of this kind, and 265.9 on b93a1fd with calibrate runs of up to 12.2 minutes, so the whole figure moves with the host by more than its margin and stays listed (`ci_cpu`). Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The `fsm_flow` bench, which is newer than that run, took 3.7 CPU-minutes and 3.7 minutes of wall time alone, because the flow runs on one thread, and its `minutes` is 15. The logic benches are not in the table yet: `fsm_bench` took 42 CPU-seconds and `fsm_reset` 2 in runs alone on this machine, and the signoff fault run of `fsm_bench` repeats the 42 seconds. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
+
+The whole .ci/run on the commit named below took 244.8 CPU-minutes and 44 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 8.9 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The benches that the model and the logic added took 16.2 of it (`model` 11.1 at three corners, `fsm_flow` 4.1, `fsm_bench` 1.0, `fsm_reset` under 0.1), and the two new fault runs add the `dac` bench at three corners and `fsm_bench` once more. The benches that the run on 8401484 also ran took 220.3 CPU-minutes here against 167.2 there, with the same circuits and decks, so this host was about 30% slower than that one; the same benches took 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run needs about two hours, the most that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, model 30 for 6.5, fsm_flow 15 for 4.1, fsm_bench 5 and fsm_reset 2 for under a minute, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit 8401484, whose .ci/run took 172.6 CPU-minutes (user and system) and 32 minutes on 8 cores.
+From the same clean-clone CI run on commit fb12a4f, whose .ci/run took 244.8 CPU-minutes (user and system) and 44 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 1.4 | 2.7 |
-| bp_load | 3 | 0.9 | 2.5 |
-| buffer | 3 | 0.1 | 0.2 |
-| calibrate | 17 | 6.4 | 86.5 |
-| dac | 11 | 0.8 | 4.9 |
-| dac_step | 3 | 0.6 | 1.1 |
-| decision_noise | 3 | 1.9 | 3.1 |
-| gm_tuned | 3 | 0.6 | 1.8 |
+| biquad | 3 | 1.9 | 3.6 |
+| bp_load | 3 | 1.0 | 2.9 |
+| buffer | 3 | 0.1 | 0.3 |
+| calibrate | 17 | 8.9 | 112.9 |
+| dac | 11 | 1.2 | 6.4 |
+| dac_step | 3 | 1.0 | 1.8 |
+| decision_noise | 3 | 2.3 | 3.8 |
+| fsm_bench | 1 | 1.0 | 1.0 |
+| fsm_flow | 1 | 4.1 | 4.1 |
+| fsm_reset | 1 | 0.0 | 0.0 |
+| gm_tuned | 3 | 0.8 | 2.3 |
+| model | 3 | 6.5 | 11.1 |
 | mux | 3 | 0.0 | 0.0 |
-| passband | 6 | 4.1 | 13.1 |
-| response | 3 | 5.0 | 10.4 |
-| stability | 3 | 13.1 | 23.1 |
-| startup | 3 | 0.2 | 0.5 |
-| tuning | 3 | 11.8 | 17.4 |
-| all | 67 | | 167.2 |
+| passband | 6 | 5.9 | 19.0 |
+| response | 3 | 7.0 | 14.2 |
+| stability | 3 | 16.5 | 29.5 |
+| startup | 3 | 0.3 | 0.7 |
+| tuning | 3 | 14.9 | 22.6 |
+| all | 73 | | 236.5 |
 
 <!-- end of cpu -->
 
