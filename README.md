@@ -104,7 +104,7 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 244.8 CPU-minutes and 44 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 8.9 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The benches that the model and the logic added took 16.2 of it (`model` 11.1 at three corners, `fsm_flow` 4.1, `fsm_bench` 1.0, `fsm_reset` under 0.1), and the two new fault runs add the `dac` bench at three corners and `fsm_bench` once more. The benches that the run on 8401484 also ran took 220.3 CPU-minutes here against 167.2 there, with the same circuits and decks, so this host was about 30% slower than that one; the same benches took 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run needs about two hours, the most that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, model 30 for 6.5, fsm_flow 15 for 4.1, fsm_bench 5 and fsm_reset 2 for under a minute, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 244.8 CPU-minutes and 44 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 8.9 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The benches that the model and the logic added took 16.2 of it (`model` 11.1 at three corners, `fsm_flow` 4.1, `fsm_bench` 1.0, `fsm_reset` under 0.1), and the two new fault runs add the `dac` bench at three corners and `fsm_bench` once more. The benches that the run on 8401484 also ran took 220.3 CPU-minutes here against 167.2 there, with the same circuits and decks, so this host was about 30% slower than that one, and a second clean-clone run on 758dd9a, which changes only documents, plot and table scripts and the model's test tops after fb12a4f, took 235.1 CPU-minutes and 43 minutes; the same benches took 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run needs about two hours, the most that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, model 30 for 6.5, fsm_flow 15 for 4.1, fsm_bench 5 and fsm_reset 2 for under a minute, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
