@@ -13,6 +13,7 @@ import numpy as np
 from hopin import measure
 from hopin.bench import ROOT, BenchError, Corner, emit, main
 from hopin.response import analog_deck, levels
+from hopin.tune import HOLD
 
 TONES = (16e6, 20e6, 24e6)
 STEPS = 128
@@ -37,9 +38,14 @@ RUN_TOP = os.path.join(ROOT, "model", "hopin_run.sv")
 FSM = os.path.join(ROOT, "rtl", "hopin_fsm.sv")
 
 
-HOLD = """.subckt hold pin vdd
-xd pin pin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends hold"""
+BIAS_OUTPUTS = ("ib_dac", "ib_core", "ib_cmfb", "ib_buf", "ib_tap", "ib_lima", "ib_limb")
+
+
+def bias_cell(used, vcm="vcm", enable="en", enable_b="enb"):
+    """The bias cell, each output that the deck leaves unused held by a diode as its load would."""
+    lines = [f"xbiascell {enable} {enable_b} {vcm} {' '.join(BIAS_OUTPUTS)} vdd vss bias", HOLD]
+    lines += [f"xhold_{name} {name} vdd tune_hold" for name in BIAS_OUTPUTS if name not in used]
+    return "\n".join(lines)
 
 
 def dac_deck(corner):
@@ -56,12 +62,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 venb enb 0 0
-xbiascell en enb vcm ib_dac ibcore ibcmfb ib_buf ib_tap ib_lima ib_limb vdd vss bias
-{HOLD}
-xhb ib_buf vdd hold
-xht ib_tap vdd hold
-xha ib_lima vdd hold
-xhl ib_limb vdd hold
+{bias_cell(("ib_dac", "ib_core", "ib_cmfb"))}
 
 * code and half step from ideal sources, as in the dac bench
 vcode code 0 0
@@ -70,7 +71,7 @@ vhalf half 0 0
 bh h 0 v = {vdd}*v(half)
 bhb hb 0 v = {vdd}*(1 - v(half))
 xdac ib_dac c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b h hb itune vdd vss dac
-xbias itune ibcore ibcmfb vcm pcas ncas nload spcas sncas snload vdd vss core_bias
+xbias itune ib_core ib_cmfb vcm pcas ncas nload spcas sncas snload vdd vss core_bias
 
 .control
 set num_threads=1
@@ -102,15 +103,9 @@ vss vss 0 0
 vcm vcm 0 0.5
 ven en 0 {vdd}
 venb enb 0 0
-xbiascell en enb vbias ib_dac ibcore ibcmfb ib_buf ib_tap ib_lima ib_limb vdd vss bias
-{HOLD}
-xhd ib_dac vdd hold
-xhb ib_buf vdd hold
-xht ib_tap vdd hold
-xha ib_lima vdd hold
-xhl ib_limb vdd hold
+{bias_cell(("ib_core", "ib_cmfb"), vcm="vcm_bias")}
 vtune itune 0 {middle}
-xbias itune ibcore ibcmfb vcm pcas ncas nload spcas sncas snload vdd vss core_bias
+xbias itune ib_core ib_cmfb vcm pcas ncas nload spcas sncas snload vdd vss core_bias
 
 * one input drives every cell
 vin inp vcm 0
@@ -129,8 +124,8 @@ vmw wp wmid 0
 rlw wmid wn 10
 
 * gmf with its common-mode loop
-xs inp inn sp sn ibcore spcas sncas snload scm vdd vss gm_sum units=13
-xscm sp sn vcm scm ibcmfb sncas vdd vss cmfb units=3 wsense=3
+xs inp inn sp sn ib_core spcas sncas snload scm vdd vss gm_sum units=13
+xscm sp sn vcm scm ib_cmfb sncas vdd vss cmfb units=3 wsense=3
 vms sp smid 0
 rls smid sn 10
 
@@ -159,12 +154,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vbiasen bias_en 0 {vdd}
 vbiasenb bias_enb 0 0
-xbias bias_en bias_enb vcm ib_dac ib_core ib_cmfb ib_buf ib_tap ib_lima ib_limb vdd vss bias
-{HOLD}
-xhd ib_dac vdd hold
-xhc ib_core vdd hold
-xhm ib_cmfb vdd hold
-xhb ib_buf vdd hold
+{bias_cell(("ib_tap", "ib_lima", "ib_limb"), enable="bias_en", enable_b="bias_enb")}
 
 * controls through kit inverters, swap at {SWAP_AT}
 vswin sw_in 0 pwl(0 0 {SWAP_AT} 0 {SWAP_AT + 0.2e-9} {vdd})

@@ -551,7 +551,9 @@ the cells, the FSM, the main benches and the failure log.
        FSM switches bands at its band-trial code (6).
      - serious
      - Measure the overlap from the band-trial code of the next band. Not built yet.
-     - None yet.
+     - The ``tuning_overlap`` row still measures from code 0. ``fsm_bench`` calibrates the
+       model at each band-trial tone and 3% either side with 3-sigma limiter offsets of both
+       signs (met), on its synthetic tuning law only, not on the transistors' law.
    * - F4
      - Every operating point at ss_cold falls back to ngspice's transient solution, and
        some half steps there read as jumps in w0.

@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 22 December 2026 on commit fb12a4f (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
+From the clean-clone CI run of 22 December 2026 on commit 758dd9a (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -104,33 +104,33 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 244.8 CPU-minutes and 44 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 8.9 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The benches that the model and the logic added took 16.2 of it (`model` 11.1 at three corners, `fsm_flow` 4.1, `fsm_bench` 1.0, `fsm_reset` under 0.1), and the two new fault runs add the `dac` bench at three corners and `fsm_bench` once more. The benches that the run on 8401484 also ran took 220.3 CPU-minutes here against 167.2 there, with the same circuits and decks, so this host was about 30% slower than that one, and a second clean-clone run on 758dd9a, which changes only documents, plot and table scripts and the model's test tops after fb12a4f, took 235.1 CPU-minutes and 43 minutes; the same benches took 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run needs about two hours, the most that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, model 30 for 6.5, fsm_flow 15 for 4.1, fsm_bench 5 and fsm_reset 2 for under a minute, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 235.1 CPU-minutes and 43 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 7.7 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The benches that the model and the logic added took 18.5 of it (`model` 13.6 at three corners, `fsm_flow` 4.1, `fsm_bench` 0.8, `fsm_reset` under 0.1), and the two new fault runs add the `dac` bench at three corners and `fsm_bench` once more. The benches that the run on 8401484 also ran took 208.3 CPU-minutes here against 167.2 there, with the same circuits and decks, so this host was about 25% slower than that one; the clean-clone run on fb12a4f, with the same benches, took 244.8 CPU-minutes and its longest calibrate run 8.9 minutes, and the same benches took 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run needs about two hours, the most that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, model 30 for 7.5, fsm_flow 15 for 4.1, fsm_bench 5 and fsm_reset 2 for under a minute, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit fb12a4f, whose .ci/run took 244.8 CPU-minutes (user and system) and 44 minutes on 8 cores.
+From the same clean-clone CI run on commit 758dd9a, whose .ci/run took 235.1 CPU-minutes (user and system) and 43 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 1.9 | 3.6 |
-| bp_load | 3 | 1.0 | 2.9 |
+| biquad | 3 | 1.8 | 3.6 |
+| bp_load | 3 | 1.1 | 3.0 |
 | buffer | 3 | 0.1 | 0.3 |
-| calibrate | 17 | 8.9 | 112.9 |
-| dac | 11 | 1.2 | 6.4 |
-| dac_step | 3 | 1.0 | 1.8 |
+| calibrate | 17 | 7.7 | 97.8 |
+| dac | 11 | 0.9 | 5.7 |
+| dac_step | 3 | 0.8 | 1.6 |
 | decision_noise | 3 | 2.3 | 3.8 |
-| fsm_bench | 1 | 1.0 | 1.0 |
+| fsm_bench | 1 | 0.8 | 0.8 |
 | fsm_flow | 1 | 4.1 | 4.1 |
 | fsm_reset | 1 | 0.0 | 0.0 |
-| gm_tuned | 3 | 0.8 | 2.3 |
-| model | 3 | 6.5 | 11.1 |
+| gm_tuned | 3 | 0.9 | 2.3 |
+| model | 3 | 7.5 | 13.6 |
 | mux | 3 | 0.0 | 0.0 |
-| passband | 6 | 5.9 | 19.0 |
-| response | 3 | 7.0 | 14.2 |
-| stability | 3 | 16.5 | 29.5 |
+| passband | 6 | 5.8 | 17.1 |
+| response | 3 | 7.8 | 16.2 |
+| stability | 3 | 18.1 | 30.8 |
 | startup | 3 | 0.3 | 0.7 |
-| tuning | 3 | 14.9 | 22.6 |
-| all | 73 | | 236.5 |
+| tuning | 3 | 16.6 | 25.4 |
+| all | 73 | | 226.8 |
 
 <!-- end of cpu -->
 
