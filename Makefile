@@ -138,7 +138,7 @@ CROSSING_BENCHES := gm_tuned biquad dac dac_step buffer mux startup tuning bp_lo
 CROSSING_OUT ?= build/signoff/crossings
 CORES ?= 2
 
-.PHONY: crossings crossings_range range_end_mismatch
+.PHONY: crossings crossings_range crossings_passband range_end_mismatch
 crossings:
 	signoff validate $(CROSSING_CONFIG)
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
@@ -147,8 +147,10 @@ crossings:
 # tuning range at every crossing of the supply and temperature ends, then a calibration at
 # each range end where it lies nearest the tone range (16 MHz at ff, 1.98 V, -40 C and 24 MHz
 # at ss, 1.62 V, 85 C)
-CROSSING_RANGE_CORNERS := tt_cold_low_supply,tt_cold_high_supply,tt_hot_low_supply,tt_hot_high_supply,\
-	ss_cold_high_supply,ss_hot,ss_hot_high_supply,ff_cold_low_supply,ff_cold_high_supply,ff_hot_low_supply
+# one word: a continued line would put a space in the list
+CROSSING_TT_CORNERS := tt_cold_low_supply,tt_cold_high_supply,tt_hot_low_supply,tt_hot_high_supply
+CROSSING_RANGE_CORNERS := $(CROSSING_TT_CORNERS),ss_cold_high_supply,ss_hot,ss_hot_high_supply,ff_cold_low_supply
+CROSSING_RANGE_CORNERS := $(CROSSING_RANGE_CORNERS),ff_cold_high_supply,ff_hot_low_supply
 CROSSING_RANGE_OUT ?= build/signoff/crossings_range
 
 crossings_range: rtl extracted
@@ -161,6 +163,15 @@ crossings_range: rtl extracted
 	signoff sim $(CROSSING_CONFIG) calibrate --corner ss_hot --at ftone=24e6 --samples 0 \
 		--out $(CROSSING_RANGE_OUT)/high_end || status=1; \
 	exit $$status
+
+# passband gains with the notch calibrated to each end and the middle of the tone range, at
+# the same crossings
+CROSSING_PASSBAND_OUT ?= build/signoff/crossings_passband
+
+crossings_passband: extracted
+	signoff validate $(CROSSING_CONFIG)
+	signoff sim $(CROSSING_CONFIG) passband --corner $(CROSSING_RANGE_CORNERS) --at ftone=16e6,20e6,24e6 \
+		--samples 0 -j $(CORES) --out $(CROSSING_PASSBAND_OUT)
 
 # mismatch calibrations at the range ends, samples 1 to 4 of the fixed seeds
 RANGE_END_SAMPLES ?= 4
