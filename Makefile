@@ -13,7 +13,7 @@ calibrate: rtl extracted
 	signoff sim $(CONFIG) calibrate --corner $(CORNER) --at ftone=$(FTONE) --samples 0
 
 # only the command benches take the tone frequency
-TONE_BENCHES := calibrate response
+TONE_BENCHES := calibrate response bracket
 
 bench: rtl extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 \

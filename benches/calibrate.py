@@ -10,14 +10,12 @@ import numpy as np
 
 from hopin import measure
 from hopin.bench import ROOT, BenchError, Corner, emit, main
-from hopin.response import OUTPUT_LOAD, ac_figures, analog_deck
+from hopin.response import BURST_AT, OUTPUT_LOAD, ac_figures, burst_gain_db, columns, interferer
 
 PERIOD = 25e-9
 ENABLE_AT = 0.2e-6
 HOLD_OFF = 256
 CYCLE_LIMIT = 300
-BURST_AT = 1e-6
-BURST = 1e-6
 
 
 def compile_fsm(corner):
@@ -90,22 +88,6 @@ wrdata {corner.path('code.txt')} v(code0) v(code1) v(code2) v(code3) v(code4) v(
 """
 
 
-def rejection_deck(corner, code, half, ftone):
-    """The analog part at the kept code: settled idle, then the interferer burst."""
-    stop = BURST_AT + BURST
-    analyses = f"""option reltol=1e-3 klu
-tran 0.5n {stop} 0 0.5n
-wrdata {corner.path('tones.txt')} v(in_p,in_n) v(out_p,out_n) vdd#branch"""
-    stimulus = f"dc 0 sin(0 0.05 {ftone} {BURST_AT})"
-    return analog_deck(corner, code, half, "save in_p in_n out_p out_n vdd#branch", analyses,
-                       stimulus=stimulus)
-
-
-def columns(table, count):
-    """wrdata repeats the time column before every vector."""
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
-
-
 def run():
     corner = Corner()
     ftone = corner.parameter("ftone", 20e6)
@@ -130,11 +112,8 @@ def run():
     emit("code", code)
     emit("half_step", half)
 
-    corner.run("rejection", rejection_deck(corner, code, half, ftone))
-    tt, (vin, vout, supply) = columns(measure.read_table(corner.path("tones.txt"), 6), 3)
-    stop = BURST_AT + BURST
-    periods = round(0.5 * BURST * ftone)
-    gain_at_tone = measure.amplitude_ratio_db(tt, vin, vout, ftone, periods, end=stop)
+    tt, vin, vout, supply = interferer(corner, "rejection", code, half, ftone)
+    gain_at_tone = burst_gain_db(tt, vin, vout, ftone)
 
     idle = (tt > 0.5 * BURST_AT) & (tt <= BURST_AT)
     if idle.sum() < 10:

@@ -1,4 +1,4 @@
-"""The analog part at a fixed code: phase search, .ac, .noise and distortion decks."""
+"""The analog part at a fixed code: phase search, .ac, .noise, distortion and interferer decks."""
 
 import math
 import os
@@ -12,6 +12,14 @@ from hopin.bench import ROOT, BenchError
 LOWER_PASSBAND = 5e6
 UPPER_PASSBAND = 60e6
 BAND_STEPS = 128
+
+# interferer burst after the idle settling
+BURST_AT = 1e-6
+BURST = 1e-6
+
+# narrow notch sweeps, 0.005% a point
+NARROW_SPAN = 0.02
+NARROW_POINTS = 801
 
 
 # the load that the specification puts on each output pin
@@ -96,19 +104,28 @@ set num_threads=1
 """
 
 
-def ac_points(corner, name, code, half, frequencies):
-    """Complex chip gain (out over in, differential) at each frequency, one .ac point each."""
+def point_analyses(corner, name, frequencies):
     analyses = []
     for index, frequency in enumerate(frequencies):
         analyses.append(f"ac lin 1 {frequency} {frequency}")
         analyses.append(f"let gain = v(out_p,out_n)/v(in_p,in_n)")
         analyses.append(f"wrdata {corner.path(f'{name}_{index}.txt')} real(gain) imag(gain)")
-    corner.run(name, analog_deck(corner, code, half, "save in_p in_n out_p out_n", "\n".join(analyses)))
+    return "\n".join(analyses)
+
+
+def read_points(corner, name, count):
     gains = []
-    for index in range(len(frequencies)):
+    for index in range(count):
         row = measure.read_table(corner.path(f"{name}_{index}.txt"), 4)
         gains.append(complex(row[0, 1], row[0, 3]))
     return gains
+
+
+def ac_points(corner, name, code, half, frequencies):
+    """Complex chip gain (out over in, differential) at each frequency, one .ac point each."""
+    corner.run(name, analog_deck(corner, code, half, "save in_p in_n out_p out_n",
+                                 point_analyses(corner, name, frequencies)))
+    return read_points(corner, name, len(frequencies))
 
 
 def ac_figures(corner, name, code, half, ftone):
@@ -130,6 +147,49 @@ wrdata {corner.path(name + '_sweep.txt')} gain"""
         "gain_5mhz_db": gain_db["lower"],
         "gain_60mhz_db": gain_db["upper"],
     }
+
+
+def narrow_figures(corner, name, step, ftone, span=NARROW_SPAN, points=NARROW_POINTS):
+    """Notch of kept value step from a sweep of the tone +-span, and the gains at the tone and 5 MHz, in one run."""
+    analyses = f"""ac lin {points} {ftone * (1 - span)} {ftone * (1 + span)}
+let gain = mag(v(out_p,out_n)/v(in_p,in_n))
+wrdata {corner.path(name + '_sweep.txt')} gain
+{point_analyses(corner, name, [ftone, LOWER_PASSBAND])}"""
+    corner.run(name, analog_deck(corner, step >> 1, step & 1, "save in_p in_n out_p out_n", analyses))
+    sweep = measure.read_table(corner.path(name + "_sweep.txt"), 2)
+    try:
+        f_notch, _ = measure.notch(sweep[:, 0], sweep[:, 1])
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: no notch within {span:.1%} of the tone ({error})")
+    tone, lower = (20 * math.log10(abs(gain)) for gain in read_points(corner, name, 2))
+    return {
+        "notch_frequency_hz": f_notch,
+        "notch_offset_pct": (f_notch / ftone - 1) * 100,
+        "depth_db": lower - tone,
+        "gain_5mhz_db": lower,
+    }
+
+
+def bracket(notch, start, ftone):
+    """Adjacent kept values k, k + 1 of one band with notch(k) <= ftone < notch(k + 1).
+
+    The walk starts at start and moves one kept value at a time towards the
+    tone, so notch is called once for each value it passes.
+    """
+    band = start // BAND_STEPS
+    first, last = band * BAND_STEPS, (band + 1) * BAND_STEPS - 1
+    step = start
+    if notch(step) <= ftone:
+        while step < last:
+            if notch(step + 1) > ftone:
+                return step, step + 1
+            step += 1
+        raise BenchError(f"the notch stays below the tone up to the top of band {band}")
+    while step > first:
+        if notch(step - 1) <= ftone:
+            return step - 1, step
+        step -= 1
+    raise BenchError(f"the notch stays above the tone down to the bottom of band {band}")
 
 
 def bp_phase(corner, name, step, ftone):
@@ -217,3 +277,33 @@ wrdata {corner.path(name + '.txt')} v(out_p,out_n)"""
                                  stimulus=stimulus))
     table = measure.read_table(corner.path(name + ".txt"), 2)
     return measure.hd3_dbc(table[:, 0], table[:, 1], frequency, periods, end=stop)
+
+
+def columns(table, count):
+    """wrdata repeats the time column before every vector."""
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def rejection_deck(corner, name, code, half, ftone):
+    """Settled idle, then a 200 mVpp differential burst at the tone into the signal pins."""
+    stop = BURST_AT + BURST
+    analyses = f"""option reltol=1e-3 klu
+tran 0.5n {stop} 0 0.5n
+wrdata {corner.path(name + '.txt')} v(in_p,in_n) v(out_p,out_n) vdd#branch"""
+    stimulus = f"dc 0 sin(0 0.05 {ftone} {BURST_AT})"
+    return analog_deck(corner, code, half, "save in_p in_n out_p out_n vdd#branch", analyses,
+                       stimulus=stimulus)
+
+
+def interferer(corner, name, code, half, ftone):
+    """Time, differential input and output, and supply current of the interferer run."""
+    corner.run(name, rejection_deck(corner, name, code, half, ftone))
+    t, (vin, vout, supply) = columns(measure.read_table(corner.path(name + ".txt"), 6), 3)
+    return t, vin, vout, supply
+
+
+def burst_gain_db(t, vin, vout, ftone):
+    """Gain at the tone over the second half of the burst."""
+    stop = BURST_AT + BURST
+    periods = round(0.5 * BURST * ftone)
+    return measure.amplitude_ratio_db(t, vin, vout, ftone, periods, end=stop)

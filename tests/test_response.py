@@ -67,3 +67,36 @@ def test_negated_stimulus(stimulus, expected):
 def test_negated_stimulus_refuses_what_it_cannot_read(stimulus):
     with pytest.raises(BenchError):
         response.negated(stimulus)
+
+
+def counted(law):
+    calls = []
+
+    def notch(step):
+        calls.append(step)
+        return law(step)
+    return notch, calls
+
+
+# the tone halfway between kept values 320 and 321; each start sweeps every value up to the far side
+@pytest.mark.parametrize("start, sweeps", [(317, 5), (319, 3), (320, 2), (321, 2), (324, 5)])
+def test_bracket_walks_to_the_tone(start, sweeps):
+    ftone = 0.5 * (band_law(320) + band_law(321))
+    notch, calls = counted(band_law)
+    assert response.bracket(notch, start, ftone) == (320, 321)
+    assert len(set(calls)) == sweeps
+
+
+def test_bracket_keeps_a_notch_on_the_tone_below_it():
+    ftone = band_law(300)
+    assert response.bracket(band_law, 300, ftone) == (300, 301)
+    assert response.bracket(band_law, 303, ftone) == (300, 301)
+
+
+@pytest.mark.parametrize("start, ftone", [
+    (response.BAND_STEPS - 2, band_law(response.BAND_STEPS - 1) * 1.001),
+    (response.BAND_STEPS + 1, band_law(response.BAND_STEPS) * 0.999),
+])
+def test_bracket_never_crosses_a_band_end(start, ftone):
+    with pytest.raises(BenchError):
+        response.bracket(band_law, start, ftone)

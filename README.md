@@ -72,6 +72,8 @@ From the clean-clone CI run of 22 December 2026 on commit 758dd9a (.ci/run, sign
 
 The calibrated notch frequency (`notch_frequency`) is met in noiseless transients only, because ngspice's devices are silent in transient. With the decision noise that `signoff/pending` lists (0.38 to 0.45% rms a phase decision), some calibrations keep a notch more than 0.5% from the tone at every corner. The rejection rows (`function`, `function_typical`) and design review case C1 measure a 200 mVpp differential interferer alone at the tone. A passband signal present at the same time lowers the rejection: at ss_cold, with the notch calibrated to 16 MHz, a 100 mVpp differential 5 MHz signal beside the interferer left 39.5 dB against 41.3 dB with the interferer alone (two 3 us transients of the analog part at that calibration's kept code, band 2, code 14, biquad core extracted, circuits of commit 5921d18, each gain fitted over the last microsecond and taken against the 5 MHz gain from .ac; the deck is a scratch copy of the calibrate bench's rejection deck and is not committed). The rejection then still meets 35 dB there, but by less.
 
+At ff_hot the calibration may keep either of the two kept values whose .ac notches lie just below and just above 20 MHz, so the rows `rejection_bracket_below` and `rejection_bracket_above` judge the interferer at both. Their bench, `bracket`, starts from the value that the FSM's phase criterion picks by .ac and moves one half step at a time, with an 801-point sweep over 2% either side of the tone at each value, until one notch lies at or below the tone and the next one above it; it fails if that would leave the band. Its runs on the working tree of branch bracket gave 33.6 and 36.3 dB at ff_hot (band 2, code 32 without and with the half step, .ac notches 0.22% below and 0.07% above the tone, 36.6 and 37.3 dB of depth), 35.9 and 38.5 dB at tt and 38.3 and 42.6 dB at ss_cold. The miss at ff_hot is listed.
+
 The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 230,379 um2, and 7.29 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 2.49% at tt, 0.62% at ss_cold and 1.52% at ff_hot against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.66 MHz at tt. The fixed grounded MIMs are drawn smaller than they would be without wiring, by the wiring capacitance of their own nets (about 0.20 pF on each bp net and 0.07 pF on each lp net, summed from the extraction), and by the damping pairs as well.
 
 ## Set-up
@@ -86,7 +88,7 @@ Run the tests, as CI does (measurement code and the model's run top in Python, a
 
     make test
 
-`make bench BENCH=name CORNER=ss_cold` runs any bench at one corner (`FTONE=24e6` sets the tone for `calibrate` and `response`), and `make signoff` runs the whole sign-off of the models configuration. `make layout` draws the biquad core into `build/layout/biquad.gds` (never committed), which `signoff/biquad.toml` checks with Magic DRC, KLayout DRC and netgen LVS. `make extracted` then has signoff extract it with Magic and folds the result with `layout/fold.py` into `build/extracted/biquad_folded.spice`: the parallel fingers of each device become one instance with `m`, and couplings under 0.1 fF move to ground at both ends. The models configuration simulates the core from that netlist, and signoff matches it against the schematic before every run. The core's own configuration simulates Magic's netlist as it is. The targets that simulate build it first. CI (`.ci/run`) installs the Python packages, runs `make test`, builds the layout and its extraction, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots, and `make layout_png` the layout picture.
+`make bench BENCH=name CORNER=ss_cold` runs any bench at one corner (`FTONE=24e6` sets the tone for `calibrate`, `response` and `bracket`), and `make signoff` runs the whole sign-off of the models configuration. `make layout` draws the biquad core into `build/layout/biquad.gds` (never committed), which `signoff/biquad.toml` checks with Magic DRC, KLayout DRC and netgen LVS. `make extracted` then has signoff extract it with Magic and folds the result with `layout/fold.py` into `build/extracted/biquad_folded.spice`: the parallel fingers of each device become one instance with `m`, and couplings under 0.1 fF move to ground at both ends. The models configuration simulates the core from that netlist, and signoff matches it against the schematic before every run. The core's own configuration simulates Magic's netlist as it is. The targets that simulate build it first. CI (`.ci/run`) installs the Python packages, runs `make test`, builds the layout and its extraction, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots, and `make layout_png` the layout picture.
 
 `make fsm_flow` takes the calibration FSM through the stock sky130hd flow of OpenROAD-flow-scripts (`flow/fsm/config.mk` and `flow/fsm/constraint.sdc`) into `build/fsm_flow`. It then loads the final database in OpenSTA twice, once with the slow Liberty (ss, 1.60 V, -40 C) and once with the fast one (ff, 1.95 V, 100 C), each with a 5% derate, and prints the detailed router's final violations with the antenna nets and the worst setup and hold slack at each corner. The flow itself repairs both corners, hold with a 0.1 ns margin. In sign-off the same script is the `fsm_flow` bench, which runs once rather than at each corner.
 
@@ -104,7 +106,7 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 235.1 CPU-minutes and 43 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 7.7 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The benches that the model and the logic added took 18.5 of it (`model` 13.6 at three corners, `fsm_flow` 4.1, `fsm_bench` 0.8, `fsm_reset` under 0.1), and the two new fault runs add the `dac` bench at three corners and `fsm_bench` once more. The benches that the run on 8401484 also ran took 208.3 CPU-minutes here against 167.2 there, with the same circuits and decks, so this host was about 25% slower than that one; the clean-clone run on fb12a4f, with the same benches, took 244.8 CPU-minutes and its longest calibrate run 8.9 minutes, and the same benches took 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run needs about two hours, the most that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, model 30 for 7.5, fsm_flow 15 for 4.1, fsm_bench 5 and fsm_reset 2 for under a minute, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 235.1 CPU-minutes and 43 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 7.7 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The benches that the model and the logic added took 18.5 of it (`model` 13.6 at three corners, `fsm_flow` 4.1, `fsm_bench` 0.8, `fsm_reset` under 0.1), and the two new fault runs add the `dac` bench at three corners and `fsm_bench` once more. The benches that the run on 8401484 also ran took 208.3 CPU-minutes here against 167.2 there, with the same circuits and decks, so this host was about 25% slower than that one; the clean-clone run on fb12a4f, with the same benches, took 244.8 CPU-minutes and its longest calibrate run 8.9 minutes, and the same benches took 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run needs about two hours, the most that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, model 30 for 7.5, bracket 40 for 8.4 (its runs at three corners on the working tree of branch bracket), fsm_flow 15 for 4.1, fsm_bench 5 and fsm_reset 2 for under a minute, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
@@ -142,7 +144,7 @@ From the same clean-clone CI run on commit 758dd9a, whose .ci/run took 235.1 CPU
 | `layout/` | the klayout.db script that draws the biquad core, and the folding of its extraction |
 | `rtl/` | the calibration FSM in SystemVerilog |
 | `model/` | the real-number model around the FSM and its run top |
-| `benches/` | ngspice decks and the command benches `calibrate`, `response`, `model` and `fsm_flow` |
+| `benches/` | ngspice decks and the command benches `calibrate`, `response`, `bracket`, `model` and `fsm_flow` |
 | `hopin/` | bench plumbing and the measurement code (tone fits, notch search, cycle counts, limiter path timing, flow and timing reports) |
 | `flow/` | the OpenROAD flow configuration and constraints of the calibration FSM |
 | `tests/` | tests of the measurement code and the model, the FSM's Icarus self-check, and the logic bench and reset test around the model |
