@@ -45,7 +45,7 @@ xgms bpn bpp sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=13
 * sum load
 * A poly resistor loads the sum node in place of a gm_sum cell: it is quieter, and the gain
 * gmf times R holds over corners because the bias current is constant-gm on the same poly.
-xload sump sumn vss sky130_fd_pr__res_high_po w=2 l=32.3 ; about 4.7 kohm: gmf times r near 1.2, which centres the passband of the drawn core over corners and tones
+xload sump sumn vss sky130_fd_pr__res_high_po w=2 l=31 ; about 4.5 kohm: gmf times r near 1.15, which centres the passband of the drawn core over corners, crossings and tones
 
 * common-mode feedback
 xcmfbbp bpp bpn vcm cmbp itune ncas vdd vss cmfb units=2

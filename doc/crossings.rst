@@ -117,6 +117,9 @@ Running
 sign-off corners, then a calibration to 16 MHz at ``ff_cold_high_supply`` and one to
 24 MHz at ``ss_hot``, where the range ends lie nearest the tone range.
 
+``make crossings_passband`` runs the ``passband`` bench at the same ten crossings with
+the notch at 16, 20 and 24 MHz.
+
 ``make crossings`` runs the block benches ``gm_tuned``, ``biquad``, ``dac``,
 ``dac_step``, ``buffer``, ``mux``, ``startup``, ``tuning``, ``bp_load`` and the command
 bench ``stability`` and the common-mode kick ``cm_kick`` at the four corners, without
@@ -282,6 +285,99 @@ top current, the largest of any corner because the low poly raises the DAC refer
 leads from bp and lp to gm4's and gm3's tail lines hold the loops; the margin is listed
 under ``crossing_stability`` in ``signoff/pending``, and the failure log (Common-mode loops
 with the output buffer on sum) gives the attempts.
+
+Passband at the crossings
+-------------------------
+
+``make crossings_passband`` runs the ``passband`` bench, which picks each code by the
+calibration's phase criterion from .ac, with the notch at 16, 20 and 24 MHz at the ten
+crossings that are not sign-off corners, and judges ``crossing_passband_5mhz`` and
+``crossing_passband_60mhz`` (-2.0 to +0.5 dB, in ``benches/crossings.toml``). The run
+below was made on the working tree of 80294c4 with the buffer biased from the threshold
+reference and the 4.5 kOhm sum load, the circuits of the commit that followed, five
+processes at a time; each run took 1.0 to 7.4 minutes. Where a tone lies outside the
+corner's range, the bench takes the end code and the gains are those of that code.
+Gains at 5 MHz and at 60 MHz, in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors
+     - Supply, V
+     - Temperature, C
+     - Notch at 16 MHz
+     - Notch at 20 MHz
+     - Notch at 24 MHz
+   * - tt
+     - 1.62
+     - -40
+     - -1.53 / -0.85
+     - -1.33 / -0.94
+     - -1.23 / -1.15
+   * - tt
+     - 1.98
+     - -40
+     - -0.65 / +0.09
+     - -0.48 / -0.13
+     - -0.38 / -0.41
+   * - tt
+     - 1.62
+     - 85
+     - -1.26 / -0.35
+     - -1.18 / -0.61
+     - -1.17 / -0.71
+   * - tt
+     - 1.98
+     - 85
+     - -0.68 / +0.18
+     - -0.53 / +0.04
+     - -0.53 / -0.30
+   * - ss
+     - 1.98
+     - -40
+     - -0.69 / +0.02
+     - -0.50 / -0.20
+     - -0.40 / -0.48
+   * - ss
+     - 1.62
+     - 85
+     - -1.26 / -0.51
+     - -1.20 / -0.68
+     - -1.20 / -0.68
+   * - ss
+     - 1.98
+     - 85
+     - -0.58 / +0.31
+     - -0.51 / -0.02
+     - -0.51 / -0.02
+   * - ff
+     - 1.62
+     - -40
+     - -1.41 / -0.77
+     - -1.33 / -0.95
+     - -1.22 / -1.06
+   * - ff
+     - 1.98
+     - -40
+     - -0.55 / -0.14
+     - -0.55 / -0.17
+     - -0.46 / -0.43
+   * - ff
+     - 1.62
+     - 85
+     - -1.55 / -0.68
+     - -1.40 / -0.79
+     - -1.39 / -1.08
+
+Every case lies within the rows, from -1.55 dB (5 MHz, ff, 1.62 V, 85 C, notch at
+16 MHz) to +0.31 dB (60 MHz, ss, 1.98 V, 85 C, notch at 16 MHz). The same target on
+7c817e5, with the buffer biased from the beta multiplier and the 4.7 kOhm load, gave
++0.80 and +0.64 dB at 60 MHz at ss and tt, 1.98 V, 85 C with the notch at 16 MHz, the
+two misses, and -1.26 to +0.49 dB in the other 28 cases (failure log, Passband at the
+hot, high-supply crossings). The buffer loads the sum node, so the ``stability``
+bench was run again with the new bias at the two crossings where the buffer's current
+rose most, ``tt_cold_high_supply`` and ``ss_cold_high_supply``: 59.2 and 60.5 degrees,
+both on the sum loop (58.4 and 59.6 before).
 
 Crossings at 835e509
 --------------------

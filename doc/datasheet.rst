@@ -140,7 +140,9 @@ each end, at the three sign-off corners. It does not at 8 of the 12 crossings of
 supply and temperature ends with typical, slow and fast transistors: at fast
 transistors, 1.98 V and -40 C the lowest notch lies at 19.7 MHz, and at slow
 transistors, 1.62 V and 85 C the highest at 18.5 MHz (``doc/crossings.rst``). A tone
-outside the range is kept at an end code, and the notch misses it.
+outside the range is kept at an end code, and the notch misses it. The passband gains at
+5 and 60 MHz, with the notch at 16, 20 and 24 MHz, hold at every crossing, from -1.55 to
++0.31 dB (``doc/crossings.rst``, extracted core).
 
 Blocks
 ------
@@ -152,7 +154,8 @@ Blocks
      - Content
    * - bias
      - beta multiplier on res_high_po with start-up, 10 uA sinks to every block, vcm of
-       about 0.5 V
+       about 0.5 V; a threshold-over-poly reference with start-up, which sets the DAC's
+       current together with the beta multiplier, and the output buffer's alone
    * - dac
      - cascoded NMOS cells of 4 um2 (about 1.7% matching a cell) in groups on the six code
        bits and the half step, the slope groups of the upper eighths reaching itune through
@@ -185,7 +188,9 @@ Blocks
        coupled to the second through an 8 MHz high-pass, which blocks its slow noise and
        offset) and the D flip-flop phase detector
    * - buffer
-     - lvt PMOS source followers with their bodies tied to their sources
+     - lvt PMOS source followers with their bodies tied to their sources, biased from the
+       threshold reference, whose current moves less over the corners than the beta
+       multiplier's
    * - hopin_fsm
      - the calibration FSM in SystemVerilog
 

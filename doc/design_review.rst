@@ -608,3 +608,11 @@ failing run.
      - Every ib_core mirror at L = 1 um, the summer cascode bias redrawn.
      - Rows ``passband_5mhz_tone_ends`` and ``passband_60mhz_tone_ends`` (``passband``
        bench, 16 and 24 MHz).
+   * - G4
+     - At 1.98 V and 85 C, with the notch at 16 MHz, the 60 MHz passband reached +0.80 dB
+       (ss) and +0.64 dB (tt): the buffer's beta-multiplier bias made its followers peak
+       at hot corners and roll off at ss_cold.
+     - moderate
+     - The buffer's sink copies the threshold reference; the sum load is 4.5 kOhm.
+     - Rows ``crossing_passband_5mhz`` and ``crossing_passband_60mhz`` (``make
+       crossings_passband``, ``doc/crossings.rst``).

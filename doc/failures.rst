@@ -859,6 +859,29 @@ Power over the limit on the extracted core
    at code 2 it put the 20 MHz calibrations at band bottoms (failure above), and it was
    taken back before the band decision moved to code 6. Not fixed; listed.
 
+Passband at the hot, high-supply crossings
+   ``make crossings_passband`` on 7c817e5 (extracted core, notch at 16, 20 and 24 MHz at
+   the ten crossings that are not sign-off corners) gave +0.80 dB at 60 MHz at ss,
+   1.98 V, 85 C and +0.64 dB at tt, 1.98 V, 85 C, both with the notch at 16 MHz, against
+   +0.5. Over the corners the 60 MHz gain then spanned 2.74 dB, from -1.94 dB at ss_cold,
+   more than the row's window of 2.5 dB, so the summer's load could not centre it. A
+   scratch .ac of the analog part at tt, 1.98 V, 85 C (band 2, code 12 with the half
+   step, not committed) split the rise from 5 to 60 MHz: the summer's feedforward path
+   rose by 0.55 dB, the biquad's excess phase at 60 MHz added about 0.4 dB against an
+   ideal notch, and the followers lost 0.26 dB. At ss_cold the followers lost 1.25 dB.
+   The ``buffer`` bench showed why: the followers' sinks copied the beta multiplier,
+   whose current spans 6.1 uA at ss_cold to 15.9 uA at ff_hot, so the buffer's bandwidth
+   spanned 86 to 254 MHz and its input peaked into the sum node at the fast and hot
+   corners (2.2 dB into a 4 kOhm source at tt, 1.98 V, 85 C against none at ss_cold).
+   The buffer's sink now copies the threshold reference's NMOS, whose current spans only
+   8.9 to 12.9 uA, and the summer's load is 4.5 kOhm (31 um) in place of 4.7 kOhm, which
+   centres the passband in the narrower spread. The same target then gave -1.55 to
+   +0.31 dB at the crossings, and the ``passband`` bench at tt, ss_cold and ff_hot -1.64
+   to -0.11 dB, with the notch at 16, 20 and 24 MHz (working-tree runs on 80294c4 with
+   the change, extracted core). The ``response`` bench on the same tree gave 476 and 471
+   uV of output noise at ff_hot and tt (497 and 491 before) and left the notch figures
+   unchanged. The buffer draws 30% less at ff_hot and the same at tt.
+
 Start-up bench on the extracted core
    The clean-clone CI run on e20625d could not measure ``bias_startup``: the bench read
    the tune current from the core_bias diode by its schematic device name, which the

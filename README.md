@@ -94,7 +94,7 @@ Run the tests, as CI does (measurement code and the model's run top in Python, a
 
 The calibration FSM also runs inside a real-number model of the biquad, limiters and phase detector in Icarus (`model/`, described in `doc/model.rst`). `make fsm_bench` runs the logic bench around the model and `make fsm_reset` the reset test, both on the model's synthetic parameter file, and signoff runs them as the benches `fsm_bench` and `fsm_reset`. `make model_calibrate FTONE=20e6`, `make model_im3 CODE=153 HALF=1` and `make model_linearity` run the model's three modes on the file that `PARAMS` names (the synthetic one unless set). The `model` bench takes the model's parameters from block runs at each sign-off corner (gm of the tuned units against the code, their cubic terms, the notch of each band, the limiter paths' delays and offsets; `doc/model.rst`, Parameters from block runs), calibrates the model at 16, 20 and 24 MHz and compares the model's notch with the transistors' at the same codes (row `model_agreement`). It also prints `im3_dbc`, the model's estimate of IM3 for two 100 mVpp tones at 5 and 5.5 MHz, which is a model figure and not a transistor one. `make bench BENCH=model CORNER=tt` runs it, and the run folder's `parameters.txt` can be handed to the make targets above as `PARAMS`.
 
-Four targets run outside CI: `make budget` writes the core budget table (`doc/budget.rst`) from a run at tt, `make crossings` runs each block's bench and a common-mode kick (`cm_kick`) at the crossing corners of `benches/crossings.toml`, `make crossings_range` runs the tuning range at every crossing of the supply and temperature ends and a calibration at each range end, and `make range_end_mismatch` runs mismatch calibrations at 24 MHz at ss_cold and 16 MHz at ff_hot. The last three are recorded in `doc/crossings.rst`.
+Five targets run outside CI: `make budget` writes the core budget table (`doc/budget.rst`) from a run at tt, `make crossings` runs each block's bench and a common-mode kick (`cm_kick`) at the crossing corners of `benches/crossings.toml`, `make crossings_range` runs the tuning range at every crossing of the supply and temperature ends and a calibration at each range end, `make crossings_passband` runs the passband gains there with the notch at 16, 20 and 24 MHz, and `make range_end_mismatch` runs mismatch calibrations at 24 MHz at ss_cold and 16 MHz at ff_hot. The last four are recorded in `doc/crossings.rst`.
 
 ## CPU
 
