@@ -591,7 +591,8 @@ failing run.
        12: 19.71 MHz at the bottom at ff, 1.98 V, -40 C, 18.48 MHz at the top at ss,
        1.62 V, 85 C.
      - serious
-     - None yet: three reference attempts failed; a wider tuning law is needed.
+     - None: three reference attempts failed, and the step and overlap rows bound four
+       bands of 64 codes at about 2.0:1 at tt against 2.6:1 needed (failure log).
      - ``make crossings_range`` (``doc/crossings.rst``); ``crossing_range`` in
        ``signoff/pending``.
    * - G2

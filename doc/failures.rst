@@ -776,11 +776,23 @@ Tuning range at the supply and temperature crossings
 
    With the two range margins (1.74:1) and the 1.8:1 spread of the core at a fixed
    current, every crossing is held only by a range of about 3.1:1 at each corner,
-   against 2.0 to 2.6:1 today. Four bands with a 0.7% step and a 15% overlap give about
-   3.1:1 at most, so a wider range also needs larger band steps, a wider DAC span and
-   more headroom at the top current. That is a change of the tuning law and the drawn
-   core, which the plan's review has not seen. The rows stay listed under
-   ``crossing_range``.
+   against 2.0 to 2.6:1 today. A reference that cancelled the temperature and supply
+   terms exactly would still leave the process and passive spread at one temperature:
+   at -40 C and 1.62 V the bottom of band 0 lies at 17.19 MHz with fast transistors and
+   low passives and at 11.06 MHz with slow ones and high passives, with tune currents
+   only 17% apart, so about 1.48:1 at a fixed current and a needed range of about
+   2.6:1. The range that four bands of 64 codes can give is bounded by the project's
+   step and overlap rows. One DAC sets w0 as about the 0.24 power of the tune current at
+   tt and ff_hot and the 0.39 power at ss_cold (bands of 1.36 and 1.64 over the same
+   3.54:1 of current). A step of at most 0.7% a code at the steepest corner allows a band
+   of at most 1.007^64 = 1.56 there, so at most 1.56^(0.24/0.39) = 1.32 at tt. An
+   overlap of 15% at tt then allows a band ratio of at most 1.32/1.15 = 1.14, and the
+   range at tt is at most 1.14^3 x 1.32, about 2.0:1, which today's 2.09:1 at tt already
+   reaches while ss_cold misses its step row. So no reference, DAC law or band sizing
+   within four bands of 64 codes covers every crossing: that takes a transconductor whose
+   gm follows the tune current by the same power at every corner (less degeneration,
+   against the linearity that design review case C1 asks of gm3 and gm4), or more bands
+   and so a wider code. The rows stay listed under ``crossing_range``.
 
 Extracted core
 --------------
