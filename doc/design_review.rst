@@ -617,3 +617,10 @@ failing run.
      - The buffer's sink copies the threshold reference; the sum load is 4.5 kOhm.
      - Rows ``crossing_passband_5mhz`` and ``crossing_passband_60mhz`` (``make
        crossings_passband``, ``doc/crossings.rst``).
+   * - G5
+     - A calibration at ff_hot may keep the half step 0.22% below 20 MHz, where the
+       200 mVpp interferer is rejected by 33.6 dB.
+     - serious
+     - Not fixed: one attempt with more linear gm3 and gm4 failed (failure log).
+     - Rows ``rejection_bracket_below`` and ``rejection_bracket_above`` (``bracket``
+       bench); the first is listed in ``signoff/pending``.

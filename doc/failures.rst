@@ -894,6 +894,38 @@ Passband at the hot, high-supply crossings
    uV of output noise at ff_hot and tt (497 and 491 before) and left the notch figures
    unchanged. The buffer draws 30% less at ff_hot and the same at tt.
 
+Interferer at the codes that bracket the tone
+   At ff_hot a calibration to 20 MHz can keep either half step whose .ac notch lies just
+   below or just above the tone. The ``bracket`` bench (extracted core, runs on 80294c4)
+   rejects the 200 mVpp interferer by 33.6 dB at band 2, code 32 (notch 0.22% below,
+   36.6 dB of depth) and by 36.3 dB a half step higher (0.07% above), and by 35.9 and
+   38.5 dB at tt. Signed net alpha at those codes, the real part of the gain at the
+   least |H| against the gain at 5 MHz in a scratch .ac, is -1.37% at ff_hot, +0.73% at
+   tt and -0.33% at ss_cold, and the interferer moves the notch about 0.5% down. A
+   scratch transient of the analog part at ff_hot, band 2, code 32 (not committed) put
+   the bp phase against vi 12.9 mrad lower at 200 than at 20 mVpp, about 0.65% of w0,
+   and the same with the gm3 and gm4 tail lines held by 1 nF, so the damping leads are
+   not the path. On the schematic the same deck gave 11.8 mrad, and 2.3 mrad with gm3
+   and gm4 fed through an ideal halving of their input swing at twice their units, so
+   the cells' compression sets most of the shift. One attempt, on a copy with the
+   extracted core redrawn each time:
+
+   1. gm3 and gm4 at three times the base degeneration with seven units, the gm3 and
+      gm4 tail-line resistors at 12.7 um, and gms's degeneration 1% longer than gmf's to
+      centre net alpha between tt and ff_hot. Before the trims, with the notch's
+      bands moved, the bracket rows held at all three corners (36.3 and 40.2 dB at
+      ff_hot, 35.6 and 38.8 at tt, 35.3 and 39.4 at ss_cold), but the bottom of band 0
+      rose to 14.92 MHz and the overlap fell to 13.2% at ff_hot. With the grounded and
+      band capacitors resized to restore the range, net alpha rose by 4 to 7% over each
+      band, against 2.5 to 3%, and alpha at 20 MHz spread over 3.35% between ff_hot and
+      tt, which the summer's ratio moves alike at every corner. The rows then gave 33.5
+      and 35.5 dB at ff_hot, 33.3 and 34.4 at tt and 34.4 and 37.3 at ss_cold, the
+      output noise 505 uV at ff_hot, and ``alpha_range_ends`` 4.24% at tt. Not kept.
+
+   The rows stay listed. Both terms have to move together: the cells' compression, at a
+   linearity that keeps the tuning law, and the spread of net alpha between tt and
+   ff_hot, which follows the tune current.
+
 Start-up bench on the extracted core
    The clean-clone CI run on e20625d could not measure ``bias_startup``: the bench read
    the tune current from the core_bias diode by its schematic device name, which the
