@@ -209,10 +209,11 @@ stands.
        now. A more linear gm3 and gm4 (three times the degeneration, six units) cut the
        loss to under 1 dB but raised net alpha at tt (failure log). On the drawn core, with
        the band decided at DAC code 6, the live rejection at 20 MHz is 38.5 dB at tt, 36.3
-       dB at ff_hot and 38.3 dB at ss_cold, against 42.3, 37.3 and 49.4 dB from .ac (CI run
+       dB at ff_hot and 45.8 dB at ss_cold, against 42.3, 37.3 and 41.6 dB from .ac (CI run
        named in the README), so the function row is met at every corner. At 16 MHz the loss
-       is 7.3 dB at tt, 2.4 dB at ff_hot and 1.2 dB at ss_cold, and ff_hot keeps 33.1 dB
-       there (listed as ``rejection_tone_ends``); the 0.25% bound on w0 is not shown.
+       is 7.3 dB at tt and 2.4 dB at ff_hot, ss_cold rejects 1.5 dB more than its .ac depth,
+       and ff_hot keeps 33.1 dB there (listed as ``rejection_tone_ends``); the 0.25% bound
+       on w0 is not shown.
      - ``calibrate`` bench, ``rejection_db`` in transient with the 200 mVpp interferer alone
        at the tone against ``depth_db`` from .ac at the same code (rows
        ``function_typical`` and ``function``, met); a passband signal beside it lowers the

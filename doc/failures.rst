@@ -270,8 +270,9 @@ Common-mode loops with the output buffer on sum
    ss_cold_passives_low now rings near 15 MHz and dies away by about two each 0.25 us, to
    0.03 mV 2.5 us after the kick, and nothing rings before it. The calibrations gave 33.1,
    36.3 and 35.0 dB of live rejection at ff_hot at 16, 20 and 24 MHz and 35.3 dB at
-   ss_cold and 24 MHz (33.7 before), in the clean-clone CI run named in the README, which
-   holds the circuits of commit 5921d18, extracted core. The loop margin there stays small and is listed under
+   ss_cold and 24 MHz (33.7 before), in the clean-clone CI run on 758dd9a, which holds
+   the circuits of commit 5921d18, extracted core, and the same to 0.1 dB in the run on
+   9eb68d5. The loop margin there stays small and is listed under
    ``crossing_stability``.
 
 Operating point at ss_cold, three attempts
@@ -869,7 +870,10 @@ Power over the limit on the extracted core
    own cascode bias draws about 20 uA. Drawing the fixed grounded MIMs smaller (20.7 and
    21.0 um) raised the range to 13.16 to 28.04 MHz at tt, but with the band then decided
    at code 2 it put the 20 MHz calibrations at band bottoms (failure above), and it was
-   taken back before the band decision moved to code 6. Not fixed; listed.
+   taken back before the band decision moved to code 6. The row was met at 4.91 mW in the
+   clean-clone CI run on 9eb68d5, after the output buffer's bias moved to the threshold
+   reference (Passband at the hot, high-supply crossings), whose copy in the buffer carries
+   less at tt than the beta multiplier's did.
 
 Passband at the hot, high-supply crossings
    ``make crossings_passband`` on 7c817e5 (extracted core, notch at 16, 20 and 24 MHz at
@@ -892,7 +896,13 @@ Passband at the hot, high-supply crossings
    to -0.11 dB, with the notch at 16, 20 and 24 MHz (working-tree runs on 80294c4 with
    the change, extracted core). The ``response`` bench on the same tree gave 476 and 471
    uV of output noise at ff_hot and tt (497 and 491 before) and left the notch figures
-   unchanged. The buffer draws 30% less at ff_hot and the same at tt.
+   unchanged. The buffer draws 30% less at ff_hot, and the clean-clone CI run on 9eb68d5
+   gave 4.91 mW at tt with the notch at 24 MHz (5.02 before), which meets the power row.
+   In that run the worst mismatch sample's notch depth was 28.8 dB (sample 2) against
+   30.4 dB before, and ``tuning_step`` at ss_cold read 1.42% against 1.28%, at the top of
+   band 0, where the half step falls to the transient operating point. Neither block
+   changed is in the loop that sets w0, and the cause of the mismatch sample's change was
+   not traced.
 
 Interferer at the codes that bracket the tone
    At ff_hot a calibration to 20 MHz can keep either half step whose .ac notch lies just
@@ -900,7 +910,7 @@ Interferer at the codes that bracket the tone
    rejects the 200 mVpp interferer by 33.6 dB at band 2, code 32 (notch 0.22% below,
    36.6 dB of depth) and by 36.3 dB a half step higher (0.07% above), and by 35.9 and
    38.5 dB at tt. Signed net alpha at those codes, the real part of the gain at the
-   least |H| against the gain at 5 MHz in a scratch .ac, is -1.37% at ff_hot, +0.73% at
+   notch against the gain at 5 MHz in a scratch .ac, is -1.37% at ff_hot, +0.73% at
    tt and -0.33% at ss_cold, and the interferer moves the notch about 0.5% down. A
    scratch transient of the analog part at ff_hot, band 2, code 32 (not committed) put
    the bp phase against vi 12.9 mrad lower at 200 than at 20 mVpp, about 0.65% of w0,

@@ -17,7 +17,7 @@ BEGIN = "<!-- results: written by scripts/results.py -->"
 END = "<!-- end of results -->"
 CONFIGS = ["signoff/hopin.limits.toml", "signoff/hopin.toml"]
 # benches that instantiate the biquad, which the models configuration takes from its extraction
-DRAWN = {"calibrate", "response", "passband", "stability", "startup", "biquad", "dac_step", "decision_noise", "tuning"}
+DRAWN = {"calibrate", "response", "passband", "bracket", "stability", "startup", "biquad", "dac_step", "decision_noise", "tuning"}
 # benches whose figures come from the model or the logic
 OTHER = {"model": "model and extracted core", "fsm_bench": "logic and model", "fsm_reset": "logic",
          "fsm_flow": "routed logic"}

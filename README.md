@@ -20,26 +20,26 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 22 December 2026 on commit 758dd9a (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
+From the clean-clone CI run of 23 December 2026 on commit 9eb68d5 (.ci/run, signoff run of both configurations; SIGNOFF OPEN for the drawn core, and SIGNOFF FAIL for the models configuration only because the pending row of the power row, met in this run, still stood). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 37.341 | dB | ff_hot ftone=20000000.0 | 37.341 | 49.352 | met on the schematic | extracted core |
-| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 30.351 | dB | tt ftone=20000000.0 sample 2 | 30.351 | 62.989 | missed on the schematic | extracted core |
-| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 0.3559 | % | ss_cold ftone=24000000.0 | 0.028906 | 0.3559 | met on the schematic | extracted core |
-| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.3147 | dB | ss_cold ftone=20000000.0 | -1.3147 | -0.43893 | met on the schematic | extracted core |
-| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.6252 | dB | ss_cold ftone=20000000.0 | -1.6252 | 0.11881 | met on the schematic | extracted core |
-| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -46.119 | dBc | ss_cold ftone=20000000.0 | -53.208 | -46.119 | met on the schematic | extracted core |
-| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 497.25 | uV | ff_hot ftone=20000000.0 | 367.16 | 497.25 | missed on the schematic | extracted core |
+| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 37.337 | dB | ff_hot ftone=20000000.0 | 37.337 | 42.305 | met on the schematic | extracted core |
+| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 28.753 | dB | tt ftone=20000000.0 sample 2 | 28.753 | 43.789 | missed on the schematic | extracted core |
+| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 0.3781 | % | ss_cold ftone=24000000.0 | 0.028907 | 0.3781 | met on the schematic | extracted core |
+| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.4768 | dB | ss_cold ftone=20000000.0 | -1.4768 | -0.80098 | met on the schematic | extracted core |
+| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.2809 | dB | ss_cold ftone=20000000.0 | -1.2809 | -0.28303 | met on the schematic | extracted core |
+| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -46.527 | dBc | ss_cold ftone=20000000.0 | -53.284 | -46.527 | met on the schematic | extracted core |
+| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 476.23 | uV | ff_hot ftone=20000000.0 | 364.7 | 476.23 | missed on the schematic | extracted core |
 | cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 275 | cycles | tt ftone=16000000.0 | 275 | 275 | met on the schematic | extracted core |
-| supply power, notch at 24 MHz, calibration idle | at most 5 | 5.0244 | mW | tt ftone=24000000.0 | 5.0244 | 5.0244 | missed on the schematic | extracted core |
-| notch depth at 20 MHz, stretch goal | at least 45 | 37.341 | dB | ff_hot ftone=20000000.0 | 37.341 | 49.352 | missed on the schematic (stretch) | extracted core |
+| supply power, notch at 24 MHz, calibration idle | at most 5 | 4.9104 | mW | tt ftone=24000000.0 | 4.9104 | 4.9104 | met on the schematic | extracted core |
+| notch depth at 20 MHz, stretch goal | at least 45 | 37.337 | dB | ff_hot ftone=20000000.0 | 37.337 | 42.305 | missed on the schematic (stretch) | extracted core |
 | IM3 for tones at 5 and 5.5 MHz, model estimate | no limit | -55.633 | dBc | tt | -60.179 | -49.435 | measured on the schematic (stretch) | model and extracted core |
-| model against transistors, calibrated notch frequency | at most 0.5 | 0.38709 | % | ss_cold | 0.21281 | 0.38709 | met on the schematic | model and extracted core |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 38.51 | dB | tt ftone=20000000.0 | 38.51 | 38.51 | met on the schematic | extracted core |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 36.34 | dB | ff_hot ftone=20000000.0 | 36.34 | 38.51 | met on the schematic | extracted core |
-| least phase margin of every feedback amplifier loop | at least 45 | 59.229 | deg | ss_cold | 59.229 | 83.1 | met on the schematic | extracted core |
-| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.606 | us | ss_cold | 2.3596 | 3.606 | met on the schematic | extracted core |
+| model against transistors, calibrated notch frequency | at most 0.5 | 0.25491 | % | ff_hot | 0.16863 | 0.25491 | met on the schematic | model and extracted core |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 38.512 | dB | tt ftone=20000000.0 | 38.512 | 38.512 | met on the schematic | extracted core |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 36.336 | dB | ff_hot ftone=20000000.0 | 36.336 | 45.765 | met on the schematic | extracted core |
+| least phase margin of every feedback amplifier loop | at least 45 | 59.193 | deg | ss_cold | 59.193 | 83.1 | met on the schematic | extracted core |
+| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.629 | us | ss_cold | 2.3663 | 3.629 | met on the schematic | extracted core |
 | self-checking bench of the calibration logic around the model | at most 0 | 8 |  | tt | 8 | 8 | missed | logic and model |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
 | routing and DRC violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
@@ -51,28 +51,30 @@ From the clean-clone CI run of 22 December 2026 on commit 758dd9a (.ci/run, sign
 | HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -51.238 | dBc | ff_hot | -52.833 | -51.238 | met on the schematic | schematic |
 | gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.07095 | % | ss_cold | -0.07095 | -0.054907 | missed on the schematic | schematic |
 | gm/go of a tuned cell at the top code | at least 62 | 40.36 | dB | ff_hot | 40.36 | 46.318 | missed on the schematic | schematic |
-| net alpha of the biquad at the bottom of every band, the worst band | at most 0.4 | 4.9276 | % | ff_hot | 1.3587 | 4.9276 | missed on the schematic | extracted core |
-| net alpha of the biquad at the top of every band with the half step, the worst band | at most 0.4 | 4.0887 | % | tt | 2.1947 | 4.0887 | missed on the schematic | extracted core |
-| least V_DS - V_DSAT of the follower stack, 100 mV of signal | at least 50 | 277.22 | mV | ss_cold | 277.22 | 471.74 | met on the schematic | schematic |
+| net alpha of the biquad at the bottom of every band, the worst band | at most 0.4 | 4.9309 | % | ff_hot | 1.3379 | 4.9309 | missed on the schematic | extracted core |
+| net alpha of the biquad at the top of every band with the half step, the worst band | at most 0.4 | 4.0895 | % | tt | 2.1952 | 4.0895 | missed on the schematic | extracted core |
+| least V_DS - V_DSAT of the follower stack, 100 mV of signal | at least 50 | 243.46 | mV | ss_cold | 243.46 | 469.17 | met on the schematic | schematic |
 | DAC output rises with every code and half step | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
 | DAC output rises with every code and half step, in every sample of the mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic |
 | a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 393.41 | ns | ff_hot | 271.97 | 393.41 | missed on the schematic | extracted core |
-| passband gain at 5 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.4859 | dB | ss_cold ftone=16000000.0 | -1.4859 | -0.35582 | met on the schematic | extracted core |
-| passband gain at 60 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.9361 | dB | ss_cold ftone=24000000.0 | -1.9361 | 0.2943 | met on the schematic | extracted core |
+| passband gain at 5 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.6386 | dB | ss_cold ftone=16000000.0 | -1.6386 | -0.71784 | met on the schematic | extracted core |
+| passband gain at 60 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.5584 | dB | ss_cold ftone=24000000.0 | -1.5584 | -0.10758 | met on the schematic | extracted core |
+| interferer at 20 MHz, kept value whose .ac notch lies at or just below the tone | at least 35 | 33.583 | dB | ff_hot ftone=20000000.0 | 33.583 | 35.991 | missed on the schematic | extracted core |
+| interferer at 20 MHz, kept value whose .ac notch lies just above the tone | at least 35 | 36.336 | dB | ff_hot ftone=20000000.0 | 36.336 | 45.763 | met on the schematic | extracted core |
 | deselected tone input at vi, 60 MHz | at least 60 | 139.82 | dB | ff_hot | 139.82 | 187.93 | met on the schematic | schematic |
 | deselected signal input at vi, 60 MHz | at least 60 | 139.43 | dB | ff_hot | 139.43 | 158.52 | met on the schematic | schematic |
 | change of the limiter path's load on bp between calibration and normal operation | at least -1.2, at most 1.2 | -0.10078 | fF | ff_hot | -0.10078 | -0.082293 | met on the schematic | schematic |
-| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.45381 | % | ff_hot | 0.38431 | 0.45381 | missed on the schematic | extracted core |
+| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.45381 | % | ff_hot | 0.38439 | 0.45381 | missed on the schematic | extracted core |
 | notch frequency at the bottom of band 0: one search's 3-sigma offset and a step below 16 MHz | at most 14.8 | 12.919 | MHz | ff_hot | 11.059 | 12.919 | met on the schematic | extracted core |
-| notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 26.307 | MHz | ff_hot | 26.307 | 28.446 | met on the schematic | extracted core |
-| least overlap of a band's top over the next band's bottom: twice one search's 3-sigma limiter offset | at least 15 | 17.144 | % | ff_hot | 17.144 | 40.049 | met on the schematic | extracted core |
-| largest step of w0 per whole code inside a band: the mean of A and B errs by up to half of it | at most 0.7 | 1.2778 | % | ss_cold | 0.58619 | 1.2778 | missed on the schematic | extracted core |
+| notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 26.307 | MHz | ff_hot | 26.307 | 28.447 | met on the schematic | extracted core |
+| least overlap of a band's top over the next band's bottom: twice one search's 3-sigma limiter offset | at least 15 | 17.144 | % | ff_hot | 17.144 | 40.051 | met on the schematic | extracted core |
+| largest step of w0 per whole code inside a band: the mean of A and B errs by up to half of it | at most 0.7 | 1.4197 | % | ss_cold | 0.58619 | 1.4197 | missed on the schematic | extracted core |
 
 <!-- end of results -->
 
 The calibrated notch frequency (`notch_frequency`) is met in noiseless transients only, because ngspice's devices are silent in transient. With the decision noise that `signoff/pending` lists (0.38 to 0.45% rms a phase decision), some calibrations keep a notch more than 0.5% from the tone at every corner. The rejection rows (`function`, `function_typical`) and design review case C1 measure a 200 mVpp differential interferer alone at the tone. A passband signal present at the same time lowers the rejection: at ss_cold, with the notch calibrated to 16 MHz, a 100 mVpp differential 5 MHz signal beside the interferer left 39.5 dB against 41.3 dB with the interferer alone (two 3 us transients of the analog part at that calibration's kept code, band 2, code 14, biquad core extracted, circuits of commit 5921d18, each gain fitted over the last microsecond and taken against the 5 MHz gain from .ac; the deck is a scratch copy of the calibrate bench's rejection deck and is not committed). The rejection then still meets 35 dB there, but by less.
 
-At ff_hot the calibration may keep either of the two kept values whose .ac notches lie just below and just above 20 MHz, so the rows `rejection_bracket_below` and `rejection_bracket_above` judge the interferer at both. Their bench, `bracket`, starts from the value that the FSM's phase criterion picks by .ac and moves one half step at a time, with an 801-point sweep over 2% either side of the tone at each value, until one notch lies at or below the tone and the next one above it; it fails if that would leave the band. Its runs on the working tree of branch bracket gave 33.6 and 36.3 dB at ff_hot (band 2, code 32 without and with the half step, .ac notches 0.22% below and 0.07% above the tone, 36.6 and 37.3 dB of depth), 35.9 and 38.5 dB at tt and 38.3 and 42.6 dB at ss_cold. The miss at ff_hot is listed.
+At ff_hot a calibration may keep either of the two kept values whose .ac notches lie just below and just above 20 MHz, so the rows `rejection_bracket_below` and `rejection_bracket_above` judge the interferer at both. Their bench, `bracket`, starts from the value that the FSM's phase criterion picks by .ac and moves one half step at a time, with an 801-point sweep over 2% either side of the tone at each value, until one notch lies at or below the tone and the next one above it, and it fails if that would leave the band. In the run named above it gave 33.6 and 36.3 dB at ff_hot (band 2, code 32 without and with the half step, .ac notches 0.22% below and 0.07% above the tone, 36.6 and 37.3 dB of depth), 35.9 and 38.5 dB at tt and 36.0 and 45.8 dB at ss_cold. The miss at ff_hot is listed.
 
 The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 230,379 um2, and 7.29 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 2.49% at tt, 0.62% at ss_cold and 1.52% at ff_hot against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.66 MHz at tt. The fixed grounded MIMs are drawn smaller than they would be without wiring, by the wiring capacitance of their own nets (about 0.20 pF on each bp net and 0.07 pF on each lp net, summed from the extraction), and by the damping pairs as well.
 
@@ -106,33 +108,34 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 235.1 CPU-minutes and 43 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 7.7 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The benches that the model and the logic added took 18.5 of it (`model` 13.6 at three corners, `fsm_flow` 4.1, `fsm_bench` 0.8, `fsm_reset` under 0.1), and the two new fault runs add the `dac` bench at three corners and `fsm_bench` once more. The benches that the run on 8401484 also ran took 208.3 CPU-minutes here against 167.2 there, with the same circuits and decks, so this host was about 25% slower than that one; the clean-clone run on fb12a4f, with the same benches, took 244.8 CPU-minutes and its longest calibrate run 8.9 minutes, and the same benches took 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run needs about two hours, the most that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 20.6, stability 60 for 18.1, response and passband 60 for 11.1, model 30 for 7.5, bracket 40 for 8.4 (its runs at three corners on the working tree of branch bracket), fsm_flow 15 for 4.1, fsm_bench 5 and fsm_reset 2 for under a minute, and the default 30 for the rest of the CI benches, whose longest run is under 4 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 357.1 CPU-minutes and 64 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 11.6 minutes, over the 6 budgeted (listed as `calibrate_cpu`). Every bench took about 50% longer than in the clean-clone run on 758dd9a (235.1 CPU-minutes, longest calibrate run 7.7 minutes), whose circuits differ only in the output buffer's bias and the sum load, so most of the rise is this host; the new `bracket` bench took 16.9 of it. The same benches took 244.8 CPU-minutes on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run would need about three hours here, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 21.6, stability 60 for 23.3, response and passband 60 for 12.4, bracket 40 for 9.1, model 30 for 9.4, fsm_flow 15 for 5.3, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 5 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit 758dd9a, whose .ci/run took 235.1 CPU-minutes (user and system) and 43 minutes on 8 cores.
+From the same clean-clone CI run on commit 9eb68d5, whose .ci/run took 357.1 CPU-minutes (user and system) and 64 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 1.8 | 3.6 |
-| bp_load | 3 | 1.1 | 3.0 |
+| biquad | 3 | 2.9 | 6.2 |
+| bp_load | 3 | 0.9 | 2.6 |
+| bracket | 3 | 9.1 | 16.9 |
 | buffer | 3 | 0.1 | 0.3 |
-| calibrate | 17 | 7.7 | 97.8 |
-| dac | 11 | 0.9 | 5.7 |
-| dac_step | 3 | 0.8 | 1.6 |
-| decision_noise | 3 | 2.3 | 3.8 |
-| fsm_bench | 1 | 0.8 | 0.8 |
-| fsm_flow | 1 | 4.1 | 4.1 |
-| fsm_reset | 1 | 0.0 | 0.0 |
-| gm_tuned | 3 | 0.9 | 2.3 |
-| model | 3 | 7.5 | 13.6 |
+| calibrate | 17 | 11.6 | 153.4 |
+| dac | 11 | 1.2 | 7.2 |
+| dac_step | 3 | 1.7 | 3.5 |
+| decision_noise | 3 | 4.1 | 6.6 |
+| fsm_bench | 1 | 1.2 | 1.2 |
+| fsm_flow | 1 | 5.3 | 5.3 |
+| fsm_reset | 1 | 0.1 | 0.1 |
+| gm_tuned | 3 | 1.3 | 3.3 |
+| model | 3 | 9.4 | 15.6 |
 | mux | 3 | 0.0 | 0.0 |
-| passband | 6 | 5.8 | 17.1 |
-| response | 3 | 7.8 | 16.2 |
-| stability | 3 | 18.1 | 30.8 |
-| startup | 3 | 0.3 | 0.7 |
-| tuning | 3 | 16.6 | 25.4 |
-| all | 73 | | 226.8 |
+| passband | 6 | 8.1 | 26.2 |
+| response | 3 | 12.4 | 23.2 |
+| stability | 3 | 23.3 | 41.7 |
+| startup | 3 | 0.3 | 0.9 |
+| tuning | 3 | 21.6 | 31.7 |
+| all | 76 | | 346.1 |
 
 <!-- end of cpu -->
 
