@@ -588,14 +588,11 @@ failing run.
      - Fix
      - Covered by
    * - G1
-     - At the supply and temperature crossings the tuning range misses 16 or 24 MHz at 8 of
-       12: 19.71 MHz at the bottom at ff, 1.98 V, -40 C, 18.48 MHz at the top at ss,
-       1.62 V, 85 C.
+     - The tuning range misses 16 or 24 MHz at 8 of the 12 supply and temperature
+       crossings.
      - serious
-     - None: three reference attempts failed, and the step and overlap rows bound four
-       bands of 64 codes at about 2.0:1 at tt against 2.6:1 needed (failure log).
-     - ``make crossings_range`` (``doc/crossings.rst``); ``crossing_range`` in
-       ``signoff/pending``.
+     - None: out of reach within four bands of 64 codes (failure log).
+     - ``make crossings_range``; ``crossing_range`` in ``signoff/pending``.
    * - G2
      - With the buffer and the drawn core, the sum loop had 42.2 degrees (tt) and bp 37.6
        (ss_cold); bp and lp rang at ss with low passives.
@@ -611,17 +608,14 @@ failing run.
      - Rows ``passband_5mhz_tone_ends`` and ``passband_60mhz_tone_ends`` (``passband``
        bench, 16 and 24 MHz).
    * - G4
-     - At 1.98 V and 85 C, with the notch at 16 MHz, the 60 MHz passband reached +0.80 dB
-       (ss) and +0.64 dB (tt): the buffer's beta-multiplier bias made its followers peak
-       at hot corners and roll off at ss_cold.
+     - At 1.98 V, 85 C with the notch at 16 MHz the 60 MHz gain reached +0.80 dB: the
+       buffer's beta-multiplier bias peaked at hot corners.
      - moderate
-     - The buffer's sink copies the threshold reference; the sum load is 4.5 kOhm.
-     - Rows ``crossing_passband_5mhz`` and ``crossing_passband_60mhz`` (``make
-       crossings_passband``, ``doc/crossings.rst``).
+     - Buffer biased from the threshold reference; 4.5 kOhm sum load.
+     - ``crossing_passband`` rows.
    * - G5
-     - A calibration at ff_hot may keep the half step 0.22% below 20 MHz, where the
-       200 mVpp interferer is rejected by 33.6 dB.
+     - At ff_hot a calibration may keep the half step 0.22% below 20 MHz, which rejects
+       the 200 mVpp interferer by 33.6 dB.
      - serious
-     - Not fixed: one attempt with more linear gm3 and gm4 failed (failure log).
-     - Rows ``rejection_bracket_below`` and ``rejection_bracket_above`` (``bracket``
-       bench); the first is listed in ``signoff/pending``.
+     - Not fixed; one attempt failed (failure log).
+     - ``rejection_bracket`` rows; the first is listed.

@@ -108,7 +108,7 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 357.1 CPU-minutes and 64 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 11.6 minutes, over the 6 budgeted (listed as `calibrate_cpu`). Every bench took about 50% longer than in the clean-clone run on 758dd9a (235.1 CPU-minutes, longest calibrate run 7.7 minutes), whose circuits differ only in the output buffer's bias and the sum load, so most of the rise is this host; the new `bracket` bench took 16.9 of it. The same benches took 244.8 CPU-minutes on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run would need about three hours here, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 21.6, stability 60 for 23.3, response and passband 60 for 12.4, bracket 40 for 9.1, model 30 for 9.4, fsm_flow 15 for 5.3, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 5 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 357.1 CPU-minutes and 64 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 11.6 minutes, over the 6 budgeted (listed as `calibrate_cpu`). Every bench took about 50% longer than in the clean-clone run on 758dd9a (235.1 CPU-minutes, longest calibrate run 7.7 minutes), whose circuits differ only in the output buffer's bias and the sum load, so most of the rise is this host; the new `bracket` bench took 16.9 of it. A second clean-clone run, on fd378c7, which changes only documents and the pending list after it, took 303.2 CPU-minutes and 58 minutes and gave the same row figures. The same benches took 244.8 CPU-minutes on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run would need about three hours here, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 21.6, stability 60 for 23.3, response and passband 60 for 12.4, bracket 40 for 9.1, model 30 for 9.4, fsm_flow 15 for 5.3, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 5 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
