@@ -62,7 +62,7 @@ xco vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf local decoupling
 xo1 ib_dac dref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xdref
 xo2 ib_core nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xn1
 xo3 ib_cmfb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xn1
-xo4 ib_buf vx vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xvn1: 8.9 to 12.9 ua over the corners against 6.1 to 15.9 from the beta multiplier
+xo4 ib_buf vx vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xvn1, whose current spans 8.9 to 12.9 ua over the corners against 6.1 to 15.9 in the beta multiplier
 xo5 ib_tap nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xn1
 xo6 ib_lima nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xn1
 xo7 ib_limb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xn1

@@ -608,14 +608,14 @@ failing run.
      - Rows ``passband_5mhz_tone_ends`` and ``passband_60mhz_tone_ends`` (``passband``
        bench, 16 and 24 MHz).
    * - G4
-     - At 1.98 V, 85 C with the notch at 16 MHz the 60 MHz gain reached +0.80 dB: the
-       buffer's beta-multiplier bias peaked at hot corners.
+     - At 1.98 V, 85 C, notch at 16 MHz, the 60 MHz gain reached +0.80 dB: the buffer's
+       beta-multiplier bias peaked when hot.
      - moderate
      - Buffer biased from the threshold reference; 4.5 kOhm sum load.
-     - ``crossing_passband`` rows.
+     - ``crossing_passband`` rows (``make crossings_passband``).
    * - G5
      - At ff_hot a calibration may keep the half step 0.22% below 20 MHz, which rejects
        the 200 mVpp interferer by 33.6 dB.
      - serious
      - Not fixed; one attempt failed (failure log).
-     - ``rejection_bracket`` rows; the first is listed.
+     - ``rejection_bracket`` rows (``bracket`` bench); the first is listed.

@@ -1011,6 +1011,17 @@ Pending row left after its row was met
    20a1469). A pending row is now checked against the run that a circuit change is judged
    by before that change is committed.
 
+   The same slip recurred on 9eb68d5: the output buffer's new bias carries a little less at
+   tt, the power row was met at 4.91 mW, and the clean-clone CI run failed on
+   ``hopin:spec:power``, which still stood. The circuit change had been judged by
+   crossing and passband runs, which do not measure power. The row was removed (fd378c7).
+
+Crossing corner list with a space
+   ``make crossings_passband`` stopped at once, because the Makefile's list of the ten
+   crossing corners was written on a continued line, which make joins with a space, so
+   ``signoff sim`` took the second half as stray arguments. ``make crossings_range`` had
+   the same list. The list is now built from two one-word variables.
+
 Model and logic
 ---------------
 

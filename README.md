@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 23 December 2026 on commit 9eb68d5 (.ci/run, signoff run of both configurations; SIGNOFF OPEN for the drawn core, and SIGNOFF FAIL for the models configuration only because the pending row of the power row, met in this run, still stood). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
+From the clean-clone CI run of 23 December 2026 on commit fd378c7 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -108,34 +108,34 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 357.1 CPU-minutes and 64 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 11.6 minutes, over the 6 budgeted (listed as `calibrate_cpu`). Every bench took about 50% longer than in the clean-clone run on 758dd9a (235.1 CPU-minutes, longest calibrate run 7.7 minutes), whose circuits differ only in the output buffer's bias and the sum load, so most of the rise is this host; the new `bracket` bench took 16.9 of it. A second clean-clone run, on fd378c7, which changes only documents and the pending list after it, took 303.2 CPU-minutes and 58 minutes and gave the same row figures. The same benches took 244.8 CPU-minutes on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run would need about three hours here, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 21.6, stability 60 for 23.3, response and passband 60 for 12.4, bracket 40 for 9.1, model 30 for 9.4, fsm_flow 15 for 5.3, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 5 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 303.2 CPU-minutes and 58 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 9.6 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The run before it, on 9eb68d5, with the same circuits and benches, took 357.1 CPU-minutes, 64 minutes and 11.6 minutes for its longest calibrate run, and gave the same row figures. Every bench took 25 to 50% longer than in the clean-clone run on 758dd9a of the day before (235.1 CPU-minutes, longest calibrate run 7.7 minutes), whose circuits differ only in the output buffer's bias and the sum load, so most of the rise is the host; the new `bracket` bench took 16.1 of it. The same benches took 244.8 CPU-minutes on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run would need two and a half to three hours, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 24.3, stability 60 for 23.3, response and passband 60 for 12.4, bracket 40 for 9.1, model 30 for 9.4, fsm_flow 15 for 5.3, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 5 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit 9eb68d5, whose .ci/run took 357.1 CPU-minutes (user and system) and 64 minutes on 8 cores.
+From the same clean-clone CI run on commit fd378c7, whose .ci/run took 303.2 CPU-minutes (user and system) and 58 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 2.9 | 6.2 |
-| bp_load | 3 | 0.9 | 2.6 |
-| bracket | 3 | 9.1 | 16.9 |
-| buffer | 3 | 0.1 | 0.3 |
-| calibrate | 17 | 11.6 | 153.4 |
-| dac | 11 | 1.2 | 7.2 |
-| dac_step | 3 | 1.7 | 3.5 |
-| decision_noise | 3 | 4.1 | 6.6 |
-| fsm_bench | 1 | 1.2 | 1.2 |
-| fsm_flow | 1 | 5.3 | 5.3 |
-| fsm_reset | 1 | 0.1 | 0.1 |
-| gm_tuned | 3 | 1.3 | 3.3 |
-| model | 3 | 9.4 | 15.6 |
+| biquad | 3 | 2.2 | 4.3 |
+| bp_load | 3 | 0.8 | 2.4 |
+| bracket | 3 | 8.7 | 16.1 |
+| buffer | 3 | 0.1 | 0.2 |
+| calibrate | 17 | 9.6 | 126.1 |
+| dac | 11 | 0.9 | 5.7 |
+| dac_step | 3 | 1.3 | 2.5 |
+| decision_noise | 3 | 3.5 | 5.9 |
+| fsm_bench | 1 | 0.9 | 0.9 |
+| fsm_flow | 1 | 3.8 | 3.8 |
+| fsm_reset | 1 | 0.0 | 0.0 |
+| gm_tuned | 3 | 0.7 | 2.0 |
+| model | 3 | 6.9 | 12.2 |
 | mux | 3 | 0.0 | 0.0 |
-| passband | 6 | 8.1 | 26.2 |
-| response | 3 | 12.4 | 23.2 |
-| stability | 3 | 23.3 | 41.7 |
-| startup | 3 | 0.3 | 0.9 |
-| tuning | 3 | 21.6 | 31.7 |
-| all | 76 | | 346.1 |
+| passband | 6 | 7.3 | 23.4 |
+| response | 3 | 9.5 | 18.2 |
+| stability | 3 | 20.7 | 34.8 |
+| startup | 3 | 0.2 | 0.7 |
+| tuning | 3 | 24.3 | 33.8 |
+| all | 76 | | 293.0 |
 
 <!-- end of cpu -->
 
