@@ -66,6 +66,7 @@ SUPPLY_RULES = {
         (r"xcmfbbp", "cmfb_bp"),
         (r"xcmfblp", "cmfb_lp"),
         (r"xcmfbsum", "cmfb_sum"),
+        (r"xlead\w+|xleak\w+", "leads"),
     ],
 }
 # the biquad's own instances are split inside its copy
@@ -81,6 +82,7 @@ SUPPLY_LABELS = [
     ("cmfb_bp", "CMFB bp"),
     ("cmfb_lp", "CMFB lp"),
     ("cmfb_sum", "CMFB sum"),
+    ("leads", "grounded leads and their sinks"),
     ("buffer", "buffer"),
     ("taps", "taps"),
     ("limiters", "limiters, swap and pd (idle)"),

@@ -40,7 +40,7 @@ xdampbpn bpn itune4 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; matches dampbpp
 
 * summer
 xgmf vip vin sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=13
-xgms bpn bpp sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=13
+xgms bpn bpp sump sumn ib_core spcas sncas snload cmsum vdd vss gm_sum units=14 deg=1.07 ; 4% above gmf, which takes back the grounded leads' share of net alpha: mostly a unit, because a shorter resistor alone moved the ratio with the corner
 
 * sum load
 * A poly resistor loads the sum node in place of a gm_sum cell: it is quieter, and the gain
@@ -65,16 +65,25 @@ xcaplpb lpb lpp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pf
 * grounded share
 * Most of the capacitance is grounded on purpose: the common-mode loops of bp and lp are coupled
 * through the tails of gm3 and gm4, and only grounded capacitance slows that coupling.
-* A small lead in series lifts net alpha at ff_hot, where the tails run at about half the
-* current of tt and the cascodes' lag sets the notch depth.
+* The lead in series is a tail device in triode, gate on itune and source at vdd, so its
+* resistance follows 1/gm of the tails: it grows where the tune current is low, at the bottom
+* of a band and at ff_hot, as the cascodes' lag does.
 xcapbpp bpp gbpp sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; 0.93 pf: with 0.2 pf of drawn wiring, the loads and the damping pair, band 3 near 2.1 pf a side
 xcapbpn bpn gbpn sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 ; as capbpp
 xcaplpp lpp glpp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pf: lp carries 0.07 pf of wiring and the damping pair
 xcaplpn lpn glpn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; as caplpp
-xleadgbpp gbpp vss vss sky130_fd_pr__res_high_po w=40 l=1 ; about 10 ohm: 20 ohm cost tt more than it gave ff_hot
-xleadgbpn gbpn vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp
-xleadglpp glpp vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp
-xleadglpn glpn vss vss sky130_fd_pr__res_high_po w=40 l=1 ; as leadgbpp
+xleadgbpp gbpp itune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=47 m=47 ; about 350 ohm at tt and 20 mhz: the tails' length and finger, so its threshold tracks theirs
+xleadgbpn gbpn itune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=47 m=47 ; as leadgbpp
+xleadglpp glpp itune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=47 m=47 ; as leadgbpp
+xleadglpn glpn itune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=47 m=47 ; as leadgbpp
+* The leads carry no dc current, and at a vds that is only the solver's residue ngspice's ac
+* solution of a lead moved the tuning bench's phase crossing by up to 0.2% between neighbouring
+* codes. A sink of a few nA, a long copy of the lead on the same gate line, holds each plate a
+* few uV below vdd.
+xleakgbpp vss itune gbpp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1/400 of a tail device
+xleakgbpn vss itune gbpn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as leakgbpp
+xleakglpp vss itune glpp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as leakgbpp
+xleakglpn vss itune glpn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as leakgbpp
 
 * band capacitors
 * The band sets C, so Q and the gm1:gm2 and gmf:gms ratios hold by unit count in every band, and

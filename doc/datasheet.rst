@@ -174,11 +174,15 @@ Blocks
    * - biquad
      - gm1 to gm4, gmf and gms, a poly load on the sum node, three CMFB loops, and at bp
        and lp 0.1 pF floating in two plate-swapped halves with lead resistors, about 1 pF
-       grounded behind a 10 Ohm lead (drawn smaller by the wiring of its node), and three
+       grounded behind a lead (drawn smaller by the wiring of its node), and three
        switched grounded groups (0.45, 0.39 and 0.34 pF) for the bands. gm3 and gm4, which
        alone set w0, are five units each at twice the degeneration of the others, so that
-       a large interferer moves the notch less. Two 0.1 pF MIMs from lpp and lpn to gm3's
-       own tail line, joined to itune through about 20 kOhm, damp the lp common-mode loop,
+       a large interferer moves the notch less. The grounded leads are PMOS devices of the
+       tails' length in triode, gate on itune and source at vdd, so their resistance (about
+       350 Ohm at tt with the notch at 20 MHz) follows 1/gm of the tails, and their lead
+       follows the cascodes' lag over codes and corners. gms has 14 units at 1.07 times the
+       degeneration against gmf's 13, which takes back the leads' share of net alpha. Two
+       0.1 pF MIMs from lpp and lpn to gm3's own tail line, joined to itune through about 20 kOhm, damp the lp common-mode loop,
        and two 0.045 pF MIMs from bpp and bpn to gm4's, joined the same way, the bp loop.
        The core is drawn by ``layout/biquad.py``
    * - mux

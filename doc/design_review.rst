@@ -224,10 +224,10 @@ stands.
        resistor's lead grows with w0 while the cascode's lag stays about constant.
      - serious
      - A lead on every integrating capacitor, grounded shares included, that tracks 1/gm
-       (case D3). Not built. A fixed 10 Ohm lead on each fixed grounded MIM holds the notch
-       depth at ff_hot. Four attempts are recorded in the failure log. Net alpha rises by
-       2.5 to 3% from the bottom to the top of each band with the tune current, so a lead
-       that tracks w0 alone cannot hold it. The case holds.
+       (case D3). Built on the fixed grounded MIMs, whose leads are PMOS devices of the
+       tails' length in triode on itune; the floating shares keep fixed leads and the band
+       groups their switches. Net alpha at the band ends is within about -1.7 to +1.6%
+       (README), against the rows' 0.4%. The case holds.
      - ``biquad`` block bench, net alpha at both ends of every band at every corner (rows
        ``biquad_alpha_low`` and ``biquad_alpha_high``, listed in ``signoff/pending``); the
        ``notch_depth`` rows (met); the drawn core's row ``alpha_range_ends`` in
@@ -411,8 +411,8 @@ the plan was changed.
        code 255, and a fixed lead holds both ends only if the cascode poles sit near 5 GHz.
      - serious
      - The lead tracks 1/gm, through a triode device biased from the tune current in series
-       with each integrating capacitor, with its tracking error held at both code ends. Not
-       built; only a fixed 10 Ohm lead on the fixed grounded MIM. The case holds.
+       with each integrating capacitor, with its tracking error held at both code ends.
+       Built on the fixed grounded MIMs only (case C2). The case holds.
      - ``biquad_alpha_low`` and ``biquad_alpha_high`` rows (``biquad`` block bench at both
        ends of every band), listed in ``signoff/pending``.
    * - D4
@@ -537,7 +537,8 @@ the cells, the FSM, the main benches and the failure log.
        the half step, before the band trial moved to code 6).
      - serious
      - Net alpha at most 0.4% at every band end in the tuned cell (gm/go at least 62 dB, a
-       lead that tracks 1/gm). Not met yet.
+       lead that tracks 1/gm). The lead is built on the fixed grounded MIMs; the rows are
+       not met yet.
      - ``biquad_alpha_low`` and ``biquad_alpha_high`` rows, listed in ``signoff/pending``.
        Depth and rejection rows at 16 and 24 MHz are not built yet.
    * - F2
@@ -614,8 +615,8 @@ failing run.
      - Buffer biased from the threshold reference; 4.5 kOhm sum load.
      - ``crossing_passband`` rows (``make crossings_passband``).
    * - G5
-     - At ff_hot a calibration may keep the half step 0.22% below 20 MHz, which rejects
+     - At ff_hot a calibration may keep the half step 0.22% below 20 MHz, which rejected
        the 200 mVpp interferer by 33.6 dB.
      - serious
-     - Not fixed; one attempt failed (failure log).
-     - ``rejection_bracket`` rows (``bracket`` bench); the first is listed.
+     - Grounded leads that track 1/gm of the tails, and a 14th gms unit.
+     - ``rejection_bracket`` rows (``bracket`` bench).

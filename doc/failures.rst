@@ -932,9 +932,36 @@ Interferer at the codes that bracket the tone
       and 35.5 dB at ff_hot, 33.3 and 34.4 at tt and 34.4 and 37.3 at ss_cold, the
       output noise 505 uV at ff_hot, and ``alpha_range_ends`` 4.24% at tt. Not kept.
 
-   The rows stay listed. Both terms have to move together: the cells' compression, at a
-   linearity that keeps the tuning law, and the spread of net alpha between tt and
-   ff_hot, which follows the tune current.
+   Both terms had to move together: the cells' compression, at a linearity that keeps
+   the tuning law, and the spread of net alpha between tt and ff_hot, which follows the
+   tune current. The second attempt left the compression alone and took the spread:
+
+   2. The 10 Ohm poly leads of the fixed grounded MIMs were replaced by PMOS devices of
+      the tails' length in triode, gate on itune and source at vdd (47 fingers of 10 um),
+      so that their resistance follows 1/gm of the tails. It grows where the tune current
+      is low, at the bottom of a band and at ff_hot, as the cascodes' lag does. The lead
+      added 4.4 to 6.2% of net alpha at 20 MHz, more at ff_hot than at tt, and a 14th gms
+      unit at 1.07 times the degeneration takes the mean back. A shorter gms resistor
+      alone had left 0.6% more at ss_cold than at ff_hot. Scratch .ac runs of the analog
+      part (extracted core, not committed) put signed net alpha at the bracketing codes at
+      -0.37% at ff_hot, +0.05% at tt and +0.23% at ss_cold, and net alpha at the 24 band
+      ends within -1.7 to +1.5%, against -5.1 to +3.8% before. Leads of 0.75 and 1 um
+      tracked the corners a little better but needed two to four times the gate area on
+      itune, which slowed the DAC step. Kept; the figures of the rows are in the README.
+
+Lead at zero drain-source voltage
+   With the triode leads in place the ``tuning`` bench gave 0.705% for one code at the
+   bottom of band 3 at ff_hot, against 0.42% before, and neighbouring half steps read
+   0.84% and 0.12%. The same .ac deck moved the phase crossing at one code by 0.17% when
+   only the solver's tolerances changed, and did not with a resistor in place of the
+   lead, while every node voltage agreed to 1e-8 V. A lead carries no dc current, so its
+   vds is a residue near 1e-12 V, and the small-signal solution at that point depends on
+   the residue. Splitting each lead into two halves of opposite orientation did not
+   help; an ideal 1 GOhm from each plate to vss, which sets vds near 2 uV, did. A sink of
+   a few nA on each plate, a 0.42/8 um copy of the lead on the same gate line, now holds
+   vds a few uV off zero, and the steps are regular again (0.405 to 0.418% at the bottom
+   of band 3, scratch copy of the tuning deck; 0.60% worst in the tuning bench at
+   ff_hot).
 
 Start-up bench on the extracted core
    The clean-clone CI run on e20625d could not measure ``bias_startup``: the bench read

@@ -354,9 +354,18 @@ WIDE = 2000             # vdd and vss spines
 DAMP_ROLES = {"lp": ["damp"], "bp": ["damp"]}
 DAMP_RAILS = {"itune3", "itune4"}
 
+# rails of the grounded capacitors' leads, tail devices in triode, besides vss for their sinks
+LEAD_RAILS = {"itune", "vdd"}
+
 LEFT = {"bp": "bpn", "lp": "lpn", "vi": "vip", "sum": "sumn"}
 RIGHT = {"bp": "bpp", "lp": "lpp", "vi": "vin", "sum": "sump"}
 TRUNKS = ["sum", "vi", "bp", "lp"]
+
+
+# a grounded capacitor's lead and the sink that holds its plate off vdd
+def lead_cell(layout, name, lead, leak, rails):
+    return band(layout, name, [Row("up", center=[Segment("pfet_lvt", body(lead), mos(lead) + mos(leak))])],
+                {lead.nodes[0]: "right"}, rails)
 
 
 def element_nets(rows):
@@ -472,8 +481,11 @@ def core(layout, flat, subckt):
                  {flat["s1bpn"].nodes[0]: "right"}, {})
     switch_width = probe.width
     layout.delete_cell(probe.cell.cell_index())
+    probe = lead_cell(layout, "probe", flat["leadgbpn"], flat["leakgbpn"], {})
+    switch_width = max(switch_width, probe.width)
+    layout.delete_cell(probe.cell.cell_index())
     x_switch = x_tab - 800 - switch_width / 2
-    rail_names = ["vss", "bc1", "bc2", "bc3"] + sorted(DAMP_RAILS)
+    rail_names = ["vss", "bc1", "bc2", "bc3"] + sorted(DAMP_RAILS) + sorted(LEAD_RAILS)
     rail_x = {net: x_switch - switch_width / 2 - 1000 - k * RAIL_PITCH for k, net in enumerate(rail_names)}
 
     spans = {}
@@ -538,24 +550,27 @@ def core(layout, flat, subckt):
                 use(kind, yc)
                 return device, w, l, yc
 
+            # a band capacitor's switch, or the grounded capacitor's lead, in the column beyond the tab
             for role in ("cap", "b1", "b2", "b3"):
                 device, w, l, yc = stacked(role, y)
                 if role == "cap":
-                    ground(canvas, flat, device, x_i - w, yc, rail_x["vss"])
+                    switch = flat["lead" + device.nodes[1]]
+                    rails = {net: rail_x[net] - x_switch for net in ("vss",) + tuple(LEAD_RAILS)}
+                    cell = lead_cell(layout, "lead_" + switch.name, switch, flat["leak" + device.nodes[1]], rails)
                 else:
                     switch = flat["s" + role[1:] + kind + n_or_p]
                     rails = {"vss": rail_x["vss"] - x_switch, switch.nodes[1]: rail_x[switch.nodes[1]] - x_switch}
                     cell = band(layout, "switch_" + switch.name,
                                 [Row("up", center=[Segment("nfet", "vss", mos(switch, 2, FULL_STRAP))])],
                                 {switch.nodes[0]: "right"}, rails)
-                    py = cell.ports[switch.nodes[0]][0][1]
-                    top.insert(db.CellInstArray(cell.cell.cell_index(),
-                                                flip * db.Trans(db.Vector(snap(x_switch), snap(yc - py)))))
-                    canvas.box("m3", x_tab, yc - 500, x_i - w, yc + 500)
-                    canvas.square("via2", x_tab + 300, yc, 200)
-                    canvas.box("m2", x_switch + cell.width / 2 - 100, yc - 150, x_tab + 500, yc + 150)
-                    rail_top = max(rail_top, yc - py + cell.height)
-                    rail_low = min(rail_low, yc - py)
+                py = cell.ports[switch.nodes[0]][0][1]
+                top.insert(db.CellInstArray(cell.cell.cell_index(),
+                                            flip * db.Trans(db.Vector(snap(x_switch), snap(yc - py)))))
+                canvas.box("m3", x_tab, yc - 500, x_i - w, yc + 500)
+                canvas.square("via2", x_tab + 300, yc, 200)
+                canvas.box("m2", x_switch + cell.width / 2 - 100, yc - 150, x_tab + 500, yc + 150)
+                rail_top = max(rail_top, yc - py + cell.height)
+                rail_low = min(rail_low, yc - py)
                 y = yc + step * (l / 2 + STACK_GAP)
 
             # damping capacitors past the band capacitors, lower plates on a rail of their own
@@ -579,7 +594,7 @@ def core(layout, flat, subckt):
             label(canvas, "m4pin", nets[kind], trunk_x[kind], hi)
     canvas.trans = db.Trans()
 
-    # rails, joined below everything by met3 bars; the vss spine reaches its bar
+    # rails, joined below everything by met3 bars, which the spines of the same nets reach
     bars = {net: min(rail_low, 0) - 3000 - k * RAIL_PITCH for k, net in enumerate(rail_names)}
     for sign in (-1, 1):
         for net, x in rail_x.items():
@@ -593,42 +608,13 @@ def core(layout, flat, subckt):
     for net, x in spine_x.items():
         lo, hi = pieces[net]
         width = WIDE if net in ("vss", "vdd") else SPINE
-        if net == "vss" or net in DAMP_RAILS:
+        if net == "vss" or net in DAMP_RAILS | LEAD_RAILS:
             lo = bars[net]
             canvas.square("via3", x, bars[net], 200)
         canvas.box("m4", x - width / 2, lo - 300, x + width / 2, hi + 300)
         if net in ports:
             label(canvas, "m4pin", net, x, hi)
     return top
-
-
-# a grounded capacitor's bottom plate, through its series resistor where the schematic has one,
-# to the vss rail
-def ground(canvas, flat, device, x_plate, yc, x_rail):
-    plate = device.nodes[1]
-    series = [d for d in flat.values() if KINDS.get(d.model) == "res" and plate in d.nodes[:2]]
-    if plate == "vss" or not series:
-        canvas.box("m3", x_rail - 300, yc - 500, x_plate, yc + 500)
-        canvas.square("via3", x_rail, yc, 200)
-        return
-    lead = resistor(series[0], flip=series[0].nodes[0] == plate)
-    rx, ry = x_plate - 1700 - lead.width, yc - lead.height / 2
-    trans = canvas.trans
-    canvas.trans = trans * db.Trans(db.Vector(snap(rx), snap(ry)))
-    lead.draw(canvas)
-    canvas.trans = trans
-    near = rx + 200 + lead.head + lead.l + 1050
-    far = rx + 200 + 1050
-    for k in range(-3, 4):
-        canvas.square("via1", near, yc - 600 + 400 * k, 150)
-        canvas.square("via1", far, yc + 600 + 400 * k, 150)
-    canvas.box("m2", near - 300, yc - 2000, near + 300, yc + 800)
-    for k in range(2):
-        canvas.square("via2", near, yc + 200 + 400 * k, 200)
-    canvas.box("m3", near - 300, yc - 500, x_plate, yc + 800)
-    canvas.box("m2", x_rail - 200, yc + 2000 - 150, far + 300, yc + 2000 + 150)
-    canvas.box("m2", far - 300, yc - 800, far + 300, yc + 2000 + 150)
-    landing(canvas, x_rail, yc + 2000)
 
 
 def main():
