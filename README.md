@@ -20,26 +20,26 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 23 December 2026 on commit fd378c7 (.ci/run, signoff run of both configurations, SIGNOFF OPEN in each). A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
+From clean-clone CI run of 23 December 2026 on commit 9993989. A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 37.337 | dB | ff_hot ftone=20000000.0 | 37.337 | 42.305 | met on the schematic | extracted core |
-| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 28.753 | dB | tt ftone=20000000.0 sample 2 | 28.753 | 43.789 | missed on the schematic | extracted core |
-| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 0.3781 | % | ss_cold ftone=24000000.0 | 0.028907 | 0.3781 | met on the schematic | extracted core |
-| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.4768 | dB | ss_cold ftone=20000000.0 | -1.4768 | -0.80098 | met on the schematic | extracted core |
-| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.2809 | dB | ss_cold ftone=20000000.0 | -1.2809 | -0.28303 | met on the schematic | extracted core |
-| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -46.527 | dBc | ss_cold ftone=20000000.0 | -53.284 | -46.527 | met on the schematic | extracted core |
-| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 476.23 | uV | ff_hot ftone=20000000.0 | 364.7 | 476.23 | missed on the schematic | extracted core |
+| notch depth at 20 MHz after calibration, Q = 1 | at least 35 | 41.909 | dB | ss_cold ftone=20000000.0 | 41.909 | 47.139 | met on the schematic | extracted core |
+| notch depth at 20 MHz after calibration, mismatch run | at least 35 | 28.028 | dB | tt ftone=20000000.0 sample 6 | 28.028 | 48.843 | missed on the schematic | extracted core |
+| calibrated notch frequency against the tone, magnitude of the error | at most 0.5 | 0.43448 | % | ss_cold ftone=24000000.0 | 0.07168 | 0.43448 | met on the schematic | extracted core |
+| passband gain at 5 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.5076 | dB | ss_cold ftone=20000000.0 | -1.5076 | -0.77547 | met on the schematic | extracted core |
+| passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.5318 | dB | ss_cold ftone=20000000.0 | -1.5318 | -0.4194 | met on the schematic | extracted core |
+| HD3 for 200 mVpp differential at 5 MHz | at most -40 | -46.54 | dBc | ss_cold ftone=20000000.0 | -53.009 | -46.54 | met on the schematic | extracted core |
+| output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 481.66 | uV | ff_hot ftone=20000000.0 | 369.45 | 481.66 | missed on the schematic | extracted core |
 | cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 275 | cycles | tt ftone=16000000.0 | 275 | 275 | met on the schematic | extracted core |
-| supply power, notch at 24 MHz, calibration idle | at most 5 | 4.9104 | mW | tt ftone=24000000.0 | 4.9104 | 4.9104 | met on the schematic | extracted core |
-| notch depth at 20 MHz, stretch goal | at least 45 | 37.337 | dB | ff_hot ftone=20000000.0 | 37.337 | 42.305 | missed on the schematic (stretch) | extracted core |
-| IM3 for tones at 5 and 5.5 MHz, model estimate | no limit | -55.633 | dBc | tt | -60.179 | -49.435 | measured on the schematic (stretch) | model and extracted core |
-| model against transistors, calibrated notch frequency | at most 0.5 | 0.25491 | % | ff_hot | 0.16863 | 0.25491 | met on the schematic | model and extracted core |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 38.512 | dB | tt ftone=20000000.0 | 38.512 | 38.512 | met on the schematic | extracted core |
-| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 36.336 | dB | ff_hot ftone=20000000.0 | 36.336 | 45.765 | met on the schematic | extracted core |
-| least phase margin of every feedback amplifier loop | at least 45 | 59.193 | deg | ss_cold | 59.193 | 83.1 | met on the schematic | extracted core |
-| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.629 | us | ss_cold | 2.3663 | 3.629 | met on the schematic | extracted core |
+| supply power, notch at 24 MHz, calibration idle | at most 5 | 4.9823 | mW | tt ftone=24000000.0 | 4.9823 | 4.9823 | met on the schematic | extracted core |
+| notch depth at 20 MHz, stretch goal | at least 45 | 41.909 | dB | ss_cold ftone=20000000.0 | 41.909 | 47.139 | missed on the schematic (stretch) | extracted core |
+| IM3 for tones at 5 and 5.5 MHz, model estimate | no limit | -55.625 | dBc | tt | -60.158 | -49.437 | measured on the schematic (stretch) | model and extracted core |
+| model against transistors, calibrated notch frequency | at most 0.5 | 0.37371 | % | ss_cold | 0.2307 | 0.37371 | met on the schematic | model and extracted core |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 49.385 | dB | tt ftone=20000000.0 | 49.385 | 49.385 | met on the schematic | extracted core |
+| whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 40.508 | dB | ff_hot ftone=20000000.0 | 40.508 | 53.101 | met on the schematic | extracted core |
+| least phase margin of every feedback amplifier loop | at least 45 | 62.235 | deg | tt | 62.235 | 83.135 | met on the schematic | extracted core |
+| self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.6295 | us | ss_cold | 2.37 | 3.6295 | met on the schematic | extracted core |
 | self-checking bench of the calibration logic around the model | at most 0 | 8 |  | tt | 8 | 8 | missed | logic and model |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
 | routing and DRC violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
@@ -51,32 +51,32 @@ From the clean-clone CI run of 23 December 2026 on commit fd378c7 (.ci/run, sign
 | HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -51.238 | dBc | ff_hot | -52.833 | -51.238 | met on the schematic | schematic |
 | gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.07095 | % | ss_cold | -0.07095 | -0.054907 | missed on the schematic | schematic |
 | gm/go of a tuned cell at the top code | at least 62 | 40.36 | dB | ff_hot | 40.36 | 46.318 | missed on the schematic | schematic |
-| net alpha of the biquad at the bottom of every band, the worst band | at most 0.4 | 4.9309 | % | ff_hot | 1.3379 | 4.9309 | missed on the schematic | extracted core |
-| net alpha of the biquad at the top of every band with the half step, the worst band | at most 0.4 | 4.0895 | % | tt | 2.1952 | 4.0895 | missed on the schematic | extracted core |
+| net alpha of the biquad at the bottom of every band, the worst band | at most 0.4 | 1.6282 | % | ff_hot | 0.85484 | 1.6282 | missed on the schematic | extracted core |
+| net alpha of the biquad at the top of every band with the half step, the worst band | at most 0.4 | 1.6021 | % | ff_hot | 0.83375 | 1.6021 | missed on the schematic | extracted core |
 | least V_DS - V_DSAT of the follower stack, 100 mV of signal | at least 50 | 243.46 | mV | ss_cold | 243.46 | 469.17 | met on the schematic | schematic |
 | DAC output rises with every code and half step | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
 | DAC output rises with every code and half step, in every sample of the mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic |
-| a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 393.41 | ns | ff_hot | 271.97 | 393.41 | missed on the schematic | extracted core |
-| passband gain at 5 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.6386 | dB | ss_cold ftone=16000000.0 | -1.6386 | -0.71784 | met on the schematic | extracted core |
-| passband gain at 60 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.5584 | dB | ss_cold ftone=24000000.0 | -1.5584 | -0.10758 | met on the schematic | extracted core |
-| interferer at 20 MHz, kept value whose .ac notch lies at or just below the tone | at least 35 | 33.583 | dB | ff_hot ftone=20000000.0 | 33.583 | 35.991 | missed on the schematic | extracted core |
-| interferer at 20 MHz, kept value whose .ac notch lies just above the tone | at least 35 | 36.336 | dB | ff_hot ftone=20000000.0 | 36.336 | 45.763 | met on the schematic | extracted core |
+| a DAC step into the biquad settles to 0.1% within the FSM's 6-cycle wait | at most 150 | 391.8 | ns | ss_cold | 215.74 | 391.8 | missed on the schematic | extracted core |
+| passband gain at 5 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.6462 | dB | ss_cold ftone=16000000.0 | -1.6462 | -0.73889 | met on the schematic | extracted core |
+| passband gain at 60 MHz, notch calibrated to 16 and to 24 MHz | at least -2, at most 0.5 | -1.7485 | dB | ss_cold ftone=24000000.0 | -1.7485 | -0.24053 | met on the schematic | extracted core |
+| interferer at 20 MHz, kept value whose .ac notch lies at or just below the tone | at least 35 | 35.506 | dB | tt ftone=20000000.0 | 35.506 | 39.843 | met on the schematic | extracted core |
+| interferer at 20 MHz, kept value whose .ac notch lies just above the tone | at least 35 | 37.526 | dB | tt ftone=20000000.0 | 37.526 | 53.113 | met on the schematic | extracted core |
 | deselected tone input at vi, 60 MHz | at least 60 | 139.82 | dB | ff_hot | 139.82 | 187.93 | met on the schematic | schematic |
 | deselected signal input at vi, 60 MHz | at least 60 | 139.43 | dB | ff_hot | 139.43 | 158.52 | met on the schematic | schematic |
 | change of the limiter path's load on bp between calibration and normal operation | at least -1.2, at most 1.2 | -0.10078 | fF | ff_hot | -0.10078 | -0.082293 | met on the schematic | schematic |
-| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.45381 | % | ff_hot | 0.38439 | 0.45381 | missed on the schematic | extracted core |
-| notch frequency at the bottom of band 0: one search's 3-sigma offset and a step below 16 MHz | at most 14.8 | 12.919 | MHz | ff_hot | 11.059 | 12.919 | met on the schematic | extracted core |
-| notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 26.307 | MHz | ff_hot | 26.307 | 28.447 | met on the schematic | extracted core |
-| least overlap of a band's top over the next band's bottom: twice one search's 3-sigma limiter offset | at least 15 | 17.144 | % | ff_hot | 17.144 | 40.051 | met on the schematic | extracted core |
-| largest step of w0 per whole code inside a band: the mean of A and B errs by up to half of it | at most 0.7 | 1.4197 | % | ss_cold | 0.58619 | 1.4197 | missed on the schematic | extracted core |
+| rms frequency error of one phase decision from circuit noise, after the vote, 16 MHz | at most 0.1 | 0.46103 | % | ff_hot | 0.39086 | 0.46103 | missed on the schematic | extracted core |
+| notch frequency at the bottom of band 0: one search's 3-sigma offset and a step below 16 MHz | at most 14.8 | 12.912 | MHz | ff_hot | 11.047 | 12.912 | met on the schematic | extracted core |
+| notch frequency at the top of band 3 with the half step: one search's 3-sigma offset and a step above 24 MHz | at least 25.8 | 26.184 | MHz | ff_hot | 26.184 | 28.341 | met on the schematic | extracted core |
+| least overlap of a band's top over the next band's bottom: twice one search's 3-sigma limiter offset | at least 15 | 16.879 | % | ff_hot | 16.879 | 40.919 | met on the schematic | extracted core |
+| largest step of w0 per whole code inside a band: the mean of A and B errs by up to half of it | at most 0.7 | 1.2557 | % | ss_cold | 0.58552 | 1.2557 | missed on the schematic | extracted core |
 
 <!-- end of results -->
 
 The calibrated notch frequency (`notch_frequency`) is met in noiseless transients only, because ngspice's devices are silent in transient. With the decision noise that `signoff/pending` lists (0.38 to 0.45% rms a phase decision), some calibrations keep a notch more than 0.5% from the tone at every corner. The rejection rows (`function`, `function_typical`) and design review case C1 measure a 200 mVpp differential interferer alone at the tone. A passband signal present at the same time lowers the rejection: at ss_cold, with the notch calibrated to 16 MHz, a 100 mVpp differential 5 MHz signal beside the interferer left 39.5 dB against 41.3 dB with the interferer alone (two 3 us transients of the analog part at that calibration's kept code, band 2, code 14, biquad core extracted, circuits of commit 5921d18, each gain fitted over the last microsecond and taken against the 5 MHz gain from .ac; the deck is a scratch copy of the calibrate bench's rejection deck and is not committed). The rejection then still meets 35 dB there, but by less.
 
-At ff_hot a calibration may keep either of the two kept values whose .ac notches lie just below and just above 20 MHz, so the rows `rejection_bracket_below` and `rejection_bracket_above` judge the interferer at both. Their bench, `bracket`, starts from the value that the FSM's phase criterion picks by .ac and moves one half step at a time, with an 801-point sweep over 2% either side of the tone at each value, until one notch lies at or below the tone and the next one above it, and it fails if that would leave the band. In the run named above it gave 33.6 and 36.3 dB at ff_hot (band 2, code 32 without and with the half step, .ac notches 0.22% below and 0.07% above the tone, 36.6 and 37.3 dB of depth), 35.9 and 38.5 dB at tt and 36.0 and 45.8 dB at ss_cold. The miss at ff_hot is listed.
+A calibration may keep either of the two kept values whose .ac notches lie just below and just above 20 MHz, so the rows `rejection_bracket_below` and `rejection_bracket_above` judge the interferer at both. Their bench, `bracket`, starts from the value that the FSM's phase criterion picks by .ac and moves one half step at a time, with an 801-point sweep over 2% either side of the tone at each value, until one notch lies at or below the tone and the next one above it, and it fails if that would leave the band. In the run named above it gave 36.2 and 40.5 dB at ff_hot (band 2, code 32 with the half step and code 33, .ac notches 0.15% below and 0.12% above the tone, 46.1 and 47.1 dB of depth), 35.5 and 37.5 dB at tt (band 3, code 6 with the half step and code 7) and 39.8 and 53.1 dB at ss_cold. The interferer moves the notch about 0.5% down, so the value below the tone sets the row, and what holds it is the small net alpha there, which the grounded leads give by following the cascodes' lag (datasheet, Blocks).
 
-The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 230,379 um2, and 7.29 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 2.49% at tt, 0.62% at ss_cold and 1.52% at ff_hot against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.66 MHz at tt. The fixed grounded MIMs are drawn smaller than they would be without wiring, by the wiring capacitance of their own nets (about 0.20 pF on each bp net and 0.07 pF on each lp net, summed from the extraction), and by the damping pairs as well.
+The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 309,694 um2, and 8.26 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 1.37 to 1.63% over the three corners, worst at ff_hot, against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.66 MHz at tt. The fixed grounded MIMs are drawn smaller than they would be without wiring, by the wiring capacitance of their own nets (about 0.20 pF on each bp net and 0.07 pF on each lp net, summed from the extraction), and by the damping pairs as well.
 
 ## Set-up
 
@@ -112,30 +112,30 @@ The whole .ci/run on the commit named below took 303.2 CPU-minutes and 58 minute
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the same clean-clone CI run on commit fd378c7, whose .ci/run took 303.2 CPU-minutes (user and system) and 58 minutes on 8 cores.
+From clean-clone CI run on commit 9993989, whose .ci/run took 353.3 CPU-minutes (user and system) and 68 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 2.2 | 4.3 |
-| bp_load | 3 | 0.8 | 2.4 |
-| bracket | 3 | 8.7 | 16.1 |
+| biquad | 3 | 2.7 | 4.8 |
+| bp_load | 3 | 1.0 | 3.0 |
+| bracket | 3 | 12.7 | 24.0 |
 | buffer | 3 | 0.1 | 0.2 |
-| calibrate | 17 | 9.6 | 126.1 |
-| dac | 11 | 0.9 | 5.7 |
-| dac_step | 3 | 1.3 | 2.5 |
-| decision_noise | 3 | 3.5 | 5.9 |
+| calibrate | 17 | 10.1 | 131.8 |
+| dac | 11 | 0.9 | 6.0 |
+| dac_step | 3 | 1.7 | 3.2 |
+| decision_noise | 3 | 5.7 | 9.1 |
 | fsm_bench | 1 | 0.9 | 0.9 |
 | fsm_flow | 1 | 3.8 | 3.8 |
 | fsm_reset | 1 | 0.0 | 0.0 |
 | gm_tuned | 3 | 0.7 | 2.0 |
-| model | 3 | 6.9 | 12.2 |
+| model | 3 | 8.6 | 15.2 |
 | mux | 3 | 0.0 | 0.0 |
-| passband | 6 | 7.3 | 23.4 |
-| response | 3 | 9.5 | 18.2 |
-| stability | 3 | 20.7 | 34.8 |
-| startup | 3 | 0.2 | 0.7 |
-| tuning | 3 | 24.3 | 33.8 |
-| all | 76 | | 293.0 |
+| passband | 6 | 9.3 | 31.5 |
+| response | 3 | 10.1 | 19.7 |
+| stability | 3 | 27.5 | 42.9 |
+| startup | 3 | 0.3 | 0.8 |
+| tuning | 3 | 29.3 | 43.2 |
+| all | 76 | | 342.1 |
 
 <!-- end of cpu -->
 
