@@ -554,16 +554,16 @@ def core(layout, flat, subckt):
             for role in ("cap", "b1", "b2", "b3"):
                 device, w, l, yc = stacked(role, y)
                 if role == "cap":
-                    switch = flat["lead" + device.nodes[1]]
-                    rails = {net: rail_x[net] - x_switch for net in ("vss",) + tuple(LEAD_RAILS)}
-                    cell = lead_cell(layout, "lead_" + switch.name, switch, flat["leak" + device.nodes[1]], rails)
+                    element, leak = flat["lead" + device.nodes[1]], flat["leak" + device.nodes[1]]
+                    rails = {net: rail_x[net] - x_switch for net in (*element.nodes[1:3], leak.nodes[0])}
+                    cell = lead_cell(layout, "lead_" + element.name, element, leak, rails)
                 else:
-                    switch = flat["s" + role[1:] + kind + n_or_p]
-                    rails = {"vss": rail_x["vss"] - x_switch, switch.nodes[1]: rail_x[switch.nodes[1]] - x_switch}
-                    cell = band(layout, "switch_" + switch.name,
-                                [Row("up", center=[Segment("nfet", "vss", mos(switch, 2, FULL_STRAP))])],
-                                {switch.nodes[0]: "right"}, rails)
-                py = cell.ports[switch.nodes[0]][0][1]
+                    element = flat["s" + role[1:] + kind + n_or_p]
+                    rails = {"vss": rail_x["vss"] - x_switch, element.nodes[1]: rail_x[element.nodes[1]] - x_switch}
+                    cell = band(layout, "switch_" + element.name,
+                                [Row("up", center=[Segment("nfet", "vss", mos(element, 2, FULL_STRAP))])],
+                                {element.nodes[0]: "right"}, rails)
+                py = cell.ports[element.nodes[0]][0][1]
                 top.insert(db.CellInstArray(cell.cell.cell_index(),
                                             flip * db.Trans(db.Vector(snap(x_switch), snap(yc - py)))))
                 canvas.box("m3", x_tab, yc - 500, x_i - w, yc + 500)

@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From clean-clone CI run of 23 December 2026 on commit 9993989. A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
+From the clean-clone CI run of 23 December 2026 on commit 9993989. A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The calibrated notch frequency (`notch_frequency`) is met in noiseless transient
 
 A calibration may keep either of the two kept values whose .ac notches lie just below and just above 20 MHz, so the rows `rejection_bracket_below` and `rejection_bracket_above` judge the interferer at both. Their bench, `bracket`, starts from the value that the FSM's phase criterion picks by .ac and moves one half step at a time, with an 801-point sweep over 2% either side of the tone at each value, until one notch lies at or below the tone and the next one above it, and it fails if that would leave the band. In the run named above it gave 36.2 and 40.5 dB at ff_hot (band 2, code 32 with the half step and code 33, .ac notches 0.15% below and 0.12% above the tone, 46.1 and 47.1 dB of depth), 35.5 and 37.5 dB at tt (band 3, code 6 with the half step and code 7) and 39.8 and 53.1 dB at ss_cold. The interferer moves the notch about 0.5% down, so the value below the tone sets the row, and what holds it is the small net alpha there, which the grounded leads give by following the cascodes' lag (datasheet, Blocks).
 
-The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 309,694 um2, and 8.26 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 1.37 to 1.63% over the three corners, worst at ff_hot, against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.66 MHz at tt. The fixed grounded MIMs are drawn smaller than they would be without wiring, by the wiring capacitance of their own nets (about 0.20 pF on each bp net and 0.07 pF on each lp net, summed from the extraction), and by the damping pairs as well.
+The drawn core's own configuration (`signoff/biquad.toml`) in the same run: Magic and KLayout DRC clean, an LVS match, 309,694 um2, and 8.26 pF of wiring capacitance in all from the extraction. Its row, net alpha of the extracted core (Magic's netlist as it is) with the bias cell and DAC from their schematics at the bottom of band 0 and the top of band 3, gave 1.37 to 1.63% over the three corners, worst at ff_hot, against 0.4% (listed). The extracted notch at the bottom of band 0 lies at 12.65 MHz at tt (`tuning` bench). The fixed grounded MIMs are drawn smaller than they would be without wiring, by the wiring capacitance of their own nets (about 0.20 pF on each bp net and 0.07 pF on each lp net, summed from the extraction), and by the damping pairs as well.
 
 ## Set-up
 
@@ -108,11 +108,11 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 303.2 CPU-minutes and 58 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 9.6 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The run before it, on 9eb68d5, with the same circuits and benches, took 357.1 CPU-minutes, 64 minutes and 11.6 minutes for its longest calibrate run, and gave the same row figures. Every bench took 25 to 50% longer than in the clean-clone run on 758dd9a of the day before (235.1 CPU-minutes, longest calibrate run 7.7 minutes), whose circuits differ only in the output buffer's bias and the sum load, so most of the rise is the host; the new `bracket` bench took 16.1 of it. The same benches took 244.8 CPU-minutes on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on other machines of this kind. On a 2-core machine such a run would need two and a half to three hours, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 24.3, stability 60 for 23.3, response and passband 60 for 12.4, bracket 40 for 9.1, model 30 for 9.4, fsm_flow 15 for 5.3, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 5 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 353.3 CPU-minutes and 68 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 10.1 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The run before the grounded leads changed, on fd378c7, took 303.2 CPU-minutes and 58 minutes, with 9.6 minutes for its longest calibrate run; the leads and the 14th gms unit add instances to every bench that holds the core, and the `tuning`, `stability` and `bracket` benches grew most (43.2, 42.9 and 24.0 CPU-minutes against 33.8, 34.8 and 16.1). The same benches took 357.1 CPU-minutes on 9eb68d5, 235.1 on 758dd9a, 244.8 on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on machines of this kind, so the host moves the figure by a quarter or more. On a 2-core machine such a run would need about three hours, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 29.3, stability 90 for 27.5, response and passband 60 for 12.4, bracket 40 for 12.7, model 30 for 9.4, fsm_flow 15 for 5.3, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 6 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From clean-clone CI run on commit 9993989, whose .ci/run took 353.3 CPU-minutes (user and system) and 68 minutes on 8 cores.
+From the clean-clone CI run on commit 9993989, whose .ci/run took 353.3 CPU-minutes (user and system) and 68 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
