@@ -139,12 +139,14 @@ netlists of an earlier design.
 Supply and temperature crossings
 --------------------------------
 
-The tuning runs and calibrations below were made with the circuits of commit 5921d18,
-one ``signoff sim benches/crossings.toml`` process a bench and corner, eight side by side;
-each tuning run took 2 to 11 minutes. The ``ss_cold`` and
-``ff_hot`` figures come from the CI run named in the README. The rows are
-``tuning_low`` (at most 14.8 MHz at the bottom of band 0) and ``tuning_high`` (at least
-25.8 MHz at the top of band 3 with the half step). Figures in bold miss their row.
+The tuning runs and calibrations below were made on commit 5f8b311 (``make
+crossings_range``), before the FSM took the mean of its two searches in the log of the
+DAC current, one ``signoff sim benches/crossings.toml`` process a bench and corner, up
+to eight side by side. Each tuning run took 2.0 to 10.9 minutes and each calibration
+6.1 to 6.2. The ``ss_cold`` and ``ff_hot`` figures come from the CI run named in the
+README. The rows are ``tuning_low`` (at most 14.8 MHz at the bottom of band 0) and
+``tuning_high`` (at least 25.8 MHz at the top of band 3 with the half step). Figures in
+bold miss their row.
 
 .. list-table::
    :header-rows: 1
@@ -157,77 +159,75 @@ each tuning run took 2 to 11 minutes. The ``ss_cold`` and
    * - tt
      - 1.62
      - -40
-     - 13.76
-     - 32.57
+     - 13.74
+     - 32.41
    * - tt
      - 1.98
      - -40
-     - **15.88**
-     - 32.81
+     - **15.86**
+     - 32.65
    * - tt
      - 1.62
      - 85
-     - 9.75
-     - **21.09**
+     - 9.74
+     - **21.00**
    * - tt
      - 1.98
      - 85
-     - 11.36
-     - **23.21**
+     - 11.35
+     - **23.11**
    * - ss
      - 1.62
      - -40
-     - 11.06
-     - 28.45
+     - 11.05
+     - 28.34
    * - ss
      - 1.98
      - -40
-     - 12.89
-     - 27.31
+     - 12.88
+     - 27.19
    * - ss
      - 1.62
      - 85
-     - 8.32
-     - **18.48**
+     - 8.31
+     - **18.40**
    * - ss
      - 1.98
      - 85
-     - 9.64
-     - **20.04**
+     - 9.63
+     - **19.95**
    * - ff
      - 1.62
      - -40
-     - **17.19**
-     - 38.36
+     - **17.16**
+     - 38.13
    * - ff
      - 1.98
      - -40
-     - **19.71**
-     - 39.79
+     - **19.69**
+     - 39.58
    * - ff
      - 1.62
      - 85
      - 10.82
-     - **23.30**
+     - **23.19**
    * - ff
      - 1.98
      - 85
-     - 12.92
-     - 26.31
+     - 12.91
+     - 26.18
 
 Both rows hold at four of the twelve crossings. The same runs miss ``tuning_overlap``
-(at least 15%) with 14.76 to 14.90% at ss, 1.98 V, 85 C, tt, 1.98 V, 85 C and ff,
+(at least 15%) with 14.58 to 14.92% at ss, 1.98 V, 85 C, tt, 1.98 V, 85 C and ff,
 1.98 V, -40 C, and ``tuning_step`` (at most 0.7%) with 0.72 to 0.97% at ff, 1.62 V,
 85 C, ff, 1.62 V, -40 C and tt, 1.62 V, -40 C. A tone outside the range is kept at an
-end code. The calibration to 16 MHz at ff, 1.98 V, -40 C (``make crossings_range``)
-kept band 0, code 0 with the half step, whose notch lies 23.3% above the tone, with
-7.6 dB of depth and 7.8 dB of rejection. The one to 24 MHz at ss, 1.62 V, 85 C kept the
-top code, 23.0% low, with 5.3 dB of depth. At ff, 1.62 V, 85 C (``ff_hot_low_supply``)
-the range ends at 23.30 MHz: a calibration to 24 MHz kept the top code, 3.02% low, with
-22.8 dB of depth and 21.4 dB of rejection, and one to 20 MHz kept band 3, code 34,
-0.25% from the tone, with 31.6 dB of depth and 29.7 dB of rejection, against 35. Each calibration took 275 cycles. The cause, and three attempts on the DAC's
-reference that did not close it, are in the failure log (Tuning range at the supply and
-temperature crossings).
+end code. The calibration to 16 MHz at ff, 1.98 V, -40 C kept band 0, code 0 with the
+half step, whose notch lies 23.2% above the tone, with 7.7 dB of depth and 8.0 dB of
+rejection. The one to 24 MHz at ss, 1.62 V, 85 C kept the top code, 23.4% low, with
+5.6 dB of depth. Each calibration took 275 cycles. The earlier run on the circuits of
+commit 5921d18 gave the same misses, each range end within 0.6% of these. The cause, and
+three attempts on the DAC's reference that did not close it, are in the failure log
+(Tuning range at the supply and temperature crossings).
 
 Loop stability at the crossings
 -------------------------------

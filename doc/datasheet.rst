@@ -39,11 +39,17 @@ the tone input and enables the limiters. It first chooses the band, deciding
 lower of the two bands. Inside that band it runs a 6-bit binary search on ``code[5:0]``
 with the half step off, keeping a bit when the phase detector reports that bp lags vi,
 once with the limiter inputs swapped and the detector's sense inverted (B) and once
-direct (A). The kept value is S = A + B + 1, so that ``code[5:0]`` = S >> 1 and the half
-step carries S & 1. Averaging the two searches cancels the limiters' offsets and delay
-mismatch, and choosing the band first keeps both searches in one band, where the law is
-monotonic. The limiters are then switched off, the signal input is selected and
-``cal_done`` rises, 275 clock cycles after the accepted ``cal_start``.
+direct (A). The limiters are then switched off and the signal input is selected. Each
+search's crossing is taken at its code with the half step, and the kept code and half
+step are those whose DAC current lies nearest the geometric mean of the two crossings'
+currents. The FSM finds them in a table of the log of the DAC current (law of eighths,
+below), one lookup a clock cycle: the two crossings, a 7-step binary search and a last
+step that rounds to the nearer value. A limiter offset moves the two searches by the same ratio of
+w0 in opposite directions, and w0 follows a power of the tune current, so the mean in
+log current cancels the limiters' offsets and delay mismatch, also where the two
+searches end in different eighths of the code. Choosing the band first keeps both
+searches in one band, where the law is monotonic. ``cal_done`` rises 285 clock cycles
+after the accepted ``cal_start``.
 
 The kept code is held until the next calibration. It is not corrected for temperature
 or supply. In the crossing runs of ``doc/crossings.rst``, w0 at the bottom of band 0 at
@@ -69,7 +75,10 @@ calibration set, and it can miss a ``cal_start``.
      - 84
    * - swap back, settle, search A (direct)
      - 92
-   * - apply the kept code, release, cal_done
+   * - release the limiters and the tone, look up the two crossings, binary search,
+       round to the nearer value
+     - 10
+   * - apply the kept code, cal_done
      - 3
 
 Pins

@@ -52,7 +52,7 @@ Plan review
      - serious
      - A near-linear law from cascaded binary-weighted stages (three in the build, because
        the degenerated cells give gm as about the 0.35 power of their tail current), and a
-       half step carrying the ninth bit of S = A + B + 1.
+       half step carrying the lowest bit of the kept value.
      - ``dac`` block bench (``dac_monotonic``); ``tuning`` bench (``tuning_low``,
        ``tuning_high``, ``tuning_step``, from .ac of the whole analog part); the
        ``notch_frequency`` rows at 16, 20 and 24 MHz. The crossing runs outside CI are not
@@ -61,8 +61,10 @@ Plan review
      - With a segmented law, averaging two codes across a segment boundary errs by a tenth
        of the limiter offset, and mirror mismatch opens gaps there.
      - minor
-     - Removed with the segmented law.
-     - ``dac`` block bench.
+     - The law of eighths is segmented again, so the FSM averages the two searches in the
+       log of the DAC current, which a segment boundary between them does not bend.
+     - ``dac`` block bench; the 1.5% tone steps under 3-sigma offsets in ``fsm_bench``
+       (row ``logic_bench``).
    * - R5
      - A limiter tap switched in only while calibrating moves about 8 to 10 fF per side off
        bp afterwards, raising w0 by 0.20 to 0.25%.
@@ -80,7 +82,7 @@ Plan review
      - The Icarus self-check ``tests/rtl/hopin_fsm_tb.sv`` (early request, held through
        reset, twice, during a calibration, no tone), run by ``make test``, and the same
        cases around the real-number model in ``fsm_bench`` (row ``logic_bench``, listed
-       for its offset misses, every one of these cases passing), and the reset test
+       for one miss at q = 0, every one of these cases passing), and the reset test
        ``fsm_reset`` (row ``logic_reset``, met).
    * - R7
      - The HD3 budget credited the loop with 12 dB on the tuned cells, but gm1 and gm4 reach
@@ -464,13 +466,12 @@ E2 and E4 in their first form, and the Fix column says where the circuit stands.
      - serious
      - The FSM chooses the band once, in both limiter orientations, at DAC code 6, takes
        the lower band where the two disagree, and runs both searches on ``code[5:0]``
-       inside it, in 275 cycles. Built.
+       inside it, in 285 cycles. Built.
      - 60 band-boundary cases (three boundaries, five tones, four offsets) and 24 drawn
        tones in the FSM's Icarus self-check (``tests/rtl/hopin_fsm_tb.sv``, ``make test``);
        the ``notch_frequency`` rows (met). Model cases at each boundary, with and without
        3-sigma limiter offsets, in ``fsm_bench`` (all met; the row ``logic_bench`` is listed
-       for misses with offsets at tones 7 to 12% above a band-trial tone, HOPIN real-number
-       model, Results).
+       for one miss at q = 0, HOPIN real-number model, Results).
    * - E2
      - Integer unit counts (3, 4, 5 and 7 at the first cut's scale) give band steps of
        1.33, 1.25 and 1.40, so a DAC span of 1.31 leaves a 7.1% gap at one boundary.
@@ -570,8 +571,8 @@ the cells, the FSM, the main benches and the failure log.
      - Tuning and stability benches at q = 00 and 11, and a calibration at Q = 0.5 and 4.
        Not built yet on transistors.
      - ``fsm_bench`` calibrates the model at every q setting on its synthetic parameters
-       (met without offsets; at q = 00 with 3-sigma limiter offsets two of three tones
-       miss, listed under ``logic_bench``). No transistor bench at q = 00 or 11 yet.
+       (met without offsets; at q = 00 with 3-sigma limiter offsets the 20 MHz tone
+       misses, listed under ``logic_bench``). No transistor bench at q = 00 or 11 yet.
 
 Cases found on the drawn core
 -----------------------------

@@ -611,6 +611,22 @@ Operating point at ss_cold
    lets the biquad converge alone but not with the bias cell and DAC in the bench, and
    it moved net alpha by 0.05% at tt, so it was not kept. Still open.
 
+   A later look on commit 5f8b311 (the ``tuning`` deck of the crossing run with the
+   supply at 1.62 V, and copies that only solve the operating point at code 0) found
+   that the kit's inverters, the bias cell and the DAC each converge alone, and the
+   failure appears once the biquad is in: with gmin left at 1e-7 S the whole circuit
+   converges, and at 1e-8 S it does not. The transient solution differs from the DC one
+   where a node is held only by leakage. The plates of the open band groups sit at
+   about 0.47 V, where the start-up transient lifted them through their MIMs, against
+   0 V at DC, and so does the silicon, whose switches ground the plates at code 0 and
+   leave them there when they open. The open plates' drain junctions then carry less
+   capacitance, and the ``.ac`` notch reads high by 0.09, 0.18 and 0.29% in bands 1, 2
+   and 3. Nodesets at 18 nodes taken from the transient solution (bp, lp and sum, their
+   common-mode lines, vip, vin, vcm and the core bias lines) let 35 of the deck's 41
+   codes converge at DC, in 1.7 minutes against 12.1, but the other 6 still fell back, so
+   the deck read a step of 1.61% in place of 1.26%. Nodesets taken from one corner's
+   solution are not a bench setting for every corner, and none was kept.
+
 Net alpha over a band
    The ``biquad`` bench at tt gives net alpha from -1.40% to +3.79% over the ends of the
    four bands: it rises by 2.5 to 3% from the bottom to the top of each band and falls
@@ -1073,11 +1089,31 @@ Code steps with the transconductors in place
    because the DAC's own code steps still need gmin stepping.
 
 Calibration under opposite 3-sigma limiter offsets
-   ``fsm_bench`` lists 8 misses of 102 cases on the model's synthetic parameters, all with
-   +2 mV on one limiter and -2 mV on the other. The FSM keeps the mean of two codes, which
+   ``fsm_bench`` listed 8 misses of 102 cases on the model's synthetic parameters, all with
+   +2 mV on one limiter and -2 mV on the other. The FSM kept the mean of two codes, which
    is the code of the tone only where w0 is exponential in the code between them, and the
    law of eighths raises its slope by one cell a code at every eighth. Two searches that
-   end on either side of such a step lie low by up to 0.3% beyond half a step. At q = 0
-   each search moves by about 12% of w0, and where the two band choices differ the
-   direct search of the lower band can stop at code 63. No attempt yet; ``logic_bench``
-   is listed.
+   ended on either side of such a step lay low by up to 0.3% beyond half a step.
+
+   1. The mean taken in DAC current: each search's crossing at its code with the half step,
+      and the kept value the one whose current lies nearest the mean of the two, by the law
+      of eighths. ``fsm_bench`` then gave 55 misses, all high by 0.45 to 0.85%. w0 follows
+      about the 0.3 power of the current, so the arithmetic mean of two currents 20% either
+      side of the tone's lies above it. Not kept.
+   2. The mean taken in the log of the DAC current, from a table of 128 entries in units of
+      1e-4 neper that the FSM builds at elaboration, read twice a cycle by a 7-step binary
+      search after the limiters are released (282 cycles in place of 275). A limiter offset
+      moves the two searches by the same ratio of w0, so the geometric mean of their
+      currents is the tone's for any power law. Every case at q = 1 is met, the worst
+      within 0.25% of the tone. The two reads a cycle and the 14-bit entries tripled the
+      FSM's cell area (9,335 um2 against 3,179 in a Yosys and ABC mapping at tt), and the
+      flow's detailed routing was still at about 2,900 violations when the ``fsm_flow``
+      bench ran out of its 15 minutes, with eight simulations sharing the machine. Not kept.
+   3. The same mean with one read a cycle of a table of 12-bit entries in 1/2048 of a
+      neper: the two crossings, the binary search for the highest value at or below the
+      mean, and a last step to the next value where the mean lies nearer to it (285
+      cycles). ``fsm_bench`` keeps the same codes as in attempt 2, at 7,247 um2. Kept.
+
+   At q = 0 each search moves by about 12% of w0, and where the two band choices differ
+   the direct search of the lower band can stop at code 63. The 20 MHz tone there keeps
+   band 1, code 45 with the half step, 1.358% low, and ``logic_bench`` stays listed.

@@ -311,8 +311,8 @@ status 1 when N is not zero. ``pd`` starts unknown and is not counted.
 Results
 -------
 
-From runs on this machine with the synthetic parameter file. ``fsm_bench`` took 42
-CPU-seconds and ``fsm_reset`` 2, each alone.
+From runs on this machine with the synthetic parameter file. ``fsm_bench`` took 51
+CPU-seconds with the machine busy with eight simulations, and ``fsm_reset`` 2 alone.
 
 .. list-table::
    :header-rows: 1
@@ -320,76 +320,26 @@ CPU-seconds and ``fsm_reset`` 2, each alone.
    * - Figure
      - Value
    * - ``fsm_bench.failures``
-     - 8 of 102 cases
+     - 1 of 102 cases
    * - ``fsm_reset.unknown_outputs``
      - 0 in 1,265 checks of 13 bits
    * - cal_cycles, every calibration case
-     - 275
+     - 285
    * - ``im3_dbc``, band 2, code 25 with the half step (20.07 MHz)
      - -63.3 dBc
 
-The eight misses all have limiter offsets of +2 and -2 mV, the 3-sigma value of each
-limiter with opposite signs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - q
-     - Tone, MHz
-     - Kept code
-     - Error
-     - Limit
-   * - 1
-     - 16.484
-     - band 1, 17
-     - -0.543%
-     - 0.381%
-   * - 1
-     - 16.982
-     - band 1, 22
-     - -0.377%
-     - 0.348%
-   * - 1
-     - 19.130
-     - band 2, 17
-     - -0.589%
-     - 0.381%
-   * - 1
-     - 19.708
-     - band 2, 22
-     - -0.423%
-     - 0.348%
-   * - 1
-     - 22.201
-     - band 3, 17
-     - -0.635%
-     - 0.381%
-   * - 1
-     - 23.215
-     - band 3, 24 and the half step
-     - -0.431%
-     - 0.405%
-   * - 0
-     - 20.000
-     - band 1, 46
-     - -1.050%
-     - 0.358%
-   * - 0
-     - 24.000
-     - band 3, 29 and the half step
-     - -0.405%
-     - 0.367%
-
 Offsets of +2 and -2 mV move one search by about 6% of w0 at Q = 1 (4 mV on a 31.7 mV
-tone) and the other by as much the other way. The FSM keeps the mean of the two codes, which is the
-code of the tone only where w0 is exponential in the code between them. The law of
-eighths raises its slope by a whole cell a code at every eighth, so the relative step of
-w0 jumps at codes 8, 16 and so on (by 48% at code 8 and 31% at code 16). Where the two
-searches end on either side of such a jump, their mean lies low by up to 0.3% beyond
-half a step. At q = 0 each search moves by about 12% of w0. Where the two band choices
-differ, the direct search in the lower band can then need up to 29% above the band-trial
-code of the next band, while the lower band reaches only 23% above it. At 20 MHz that
-search stops at code 63 and the mean falls 1.05% low.
+tone) and the other by as much the other way. Because the FSM takes the mean of the two
+searches in the log of the DAC current, the kept notch stays within 0.25% of the tone in
+every such case at q = 1, also where the two searches end on either side of an eighth of
+the code, where the slope of the law changes by a cell a code.
+
+The one miss is at q = 0 with offsets of +2 and -2 mV and a 20 MHz tone. The kept value
+is band 1, code 45 with the half step, 1.358% below the tone against a limit of 0.360%.
+At q = 0 each search moves by about 12% of w0. Where the two band choices differ, the
+direct search in the lower band can then need up to 29% above the band-trial code of the
+next band, while the lower band reaches only 23% above it. At 20 MHz that search stops at
+code 63, and the mean falls low.
 
 The ``model`` bench in the clean-clone CI run on commit fb12a4f, biquad core extracted:
 

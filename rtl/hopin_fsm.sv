@@ -18,6 +18,7 @@ module hopin_fsm (
     localparam int SAMPLE_CYCLES = 8;
     localparam int SWAP_CYCLES = 8;
     localparam int FINISH_CYCLES = 4;
+    localparam int LOG_BITS = 12;
 
     // The bands are compared at this DAC code, so the band chosen is the
     // highest one whose code BAND_TRIAL lies below the tone. It places the
@@ -30,6 +31,7 @@ module hopin_fsm (
         IDLE,
         SETTLE,
         TRIAL,
+        RESOLVE,
         FINISH
     } state_t;
 
@@ -110,8 +112,15 @@ module hopin_fsm (
     logic       keep;
     logic [7:0] kept;
     logic       last_bit;
-    logic [6:0] sum;
     logic       no_tone;
+    logic [5:0] second_result;
+    logic [LOG_BITS:0] target;
+    logic [6:0] resolved;
+    logic [LOG_BITS-1:0] resolved_log;
+    logic [6:0] probe;
+    logic [6:0] log_address;
+    logic [LOG_BITS-1:0] log_value;
+    logic [6:0] rounded;
 
     // A tie of the last four samples reads as pd = 0. The swapped orientation
     // reads pd inverted, so a tie leans the two results opposite ways and the
@@ -125,13 +134,60 @@ module hopin_fsm (
                                                                        : (bit_index == 3'd0);
 
     // A search that keeps every bit and another that keeps none means that pd
-    // never moved, which is the sign of a missing tone. The sum of the two
+    // never moved, which is the sign of a missing tone. The mean of the two
     // would land mid band, so the code goes to the end that the first search
     // reached.
     assign no_tone = (first_result == 6'h3f && kept[5:0] == 6'h00)
                    || (first_result == 6'h00 && kept[5:0] == 6'h3f);
-    assign sum = no_tone ? {first_result, first_result[0]}
-                         : 7'(first_result) + 7'(kept[5:0]) + 7'd1;
+
+    // DAC tune current in half cells for a kept value {code[5:0], half}: a base
+    // of 137 cells, 2 cells a code in the first eighth of the code and one more
+    // in each eighth after it, the half step half the slope
+    function automatic int tail_half_cells(input int value);
+        int eighth;
+        int slope;
+        eighth = value / 16;
+        slope = eighth + 2;
+        return 2 * (137 + 4 * eighth * (eighth + 3) + ((value / 2) % 8) * slope)
+               + (value % 2) * slope;
+    endfunction
+
+    // natural log of that current over its value at code 0, in 1/2048 of a neper
+    function automatic logic [128*LOG_BITS-1:0] log_table();
+        logic [128*LOG_BITS-1:0] entries;
+        entries = '0;
+        for (int value = 0; value < 128; value++)
+            entries[value*LOG_BITS +: LOG_BITS] =
+                LOG_BITS'($rtoi(2048.0 * $ln(real'(tail_half_cells(value)) / 274.0) + 0.5));
+        return entries;
+    endfunction
+
+    localparam logic [128*LOG_BITS-1:0] LOG_TAIL = log_table();
+
+    // The two searches are averaged in the log of the tune current, not in
+    // code. A limiter offset moves the two searches by the same ratio of w0
+    // either way, and w0 follows a power of the tune current, so the tone lies
+    // at the geometric mean of their currents. The law of eighths changes the
+    // step of w0 at every eighth, and the mean code of two searches on either
+    // side of such a change lies off the tone. Each search's crossing is taken
+    // at its half step. One table lookup a cycle: the two crossings, a 7-step
+    // binary search for the highest value at or below their mean, and a last
+    // step that moves up one value where the mean lies nearer to it.
+    assign probe = resolved | (7'd1 << bit_index);
+
+    always_comb begin
+        case (count)
+            5'd0: log_address = {first_result, 1'b1};
+            5'd1: log_address = {second_result, 1'b1};
+            5'd9: log_address = resolved + 7'd1;
+            default: log_address = probe;
+        endcase
+    end
+
+    assign log_value = LOG_TAIL[log_address*LOG_BITS +: LOG_BITS];
+    assign rounded = (resolved != 7'h7f
+                      && (LOG_BITS+1)'(resolved_log) + (LOG_BITS+1)'(log_value) <= target)
+                     ? resolved + 7'd1 : resolved;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -144,6 +200,10 @@ module hopin_fsm (
             first_band <= 2'd0;
             band <= 2'd0;
             first_result <= 6'd0;
+            second_result <= 6'd0;
+            target <= '0;
+            resolved <= 7'd0;
+            resolved_log <= '0;
             samples <= 3'd0;
             code <= 8'd0;
             half <= 1'b0;
@@ -228,18 +288,47 @@ module hopin_fsm (
                                 end
 
                                 SEARCH_DIRECT: begin
-                                    code <= {band, sum[6:1]};
-                                    half <= sum[0];
+                                    second_result <= kept[5:0];
+                                    resolved <= 7'd0;
+                                    resolved_log <= '0;
+                                    bit_index <= 3'd6;
                                     lim_en <= 1'b0;
                                     tone_sel <= 1'b0;
                                     swap <= 1'b0;
-                                    state <= FINISH;
+                                    if (no_tone) begin
+                                        code <= {band, first_result};
+                                        half <= first_result[0];
+                                        state <= FINISH;
+                                    end else begin
+                                        state <= RESOLVE;
+                                    end
                                 end
                             endcase
                         end
                     end else begin
                         count <= count + 5'd1;
                     end
+                end
+
+                RESOLVE: begin
+                    count <= count + 5'd1;
+                    case (count)
+                        5'd0: target <= (LOG_BITS+1)'(log_value);
+                        5'd1: target <= target + (LOG_BITS+1)'(log_value);
+                        5'd9: begin
+                            code <= {band, rounded[6:1]};
+                            half <= rounded[0];
+                            count <= 5'd0;
+                            state <= FINISH;
+                        end
+                        default: begin
+                            if ({log_value, 1'b0} <= target) begin
+                                resolved <= probe;
+                                resolved_log <= log_value;
+                            end
+                            bit_index <= bit_index - 3'd1;
+                        end
+                    endcase
                 end
 
                 FINISH: begin

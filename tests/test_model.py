@@ -78,7 +78,7 @@ def test_calibration_prints_its_four_lines(image):
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if FIGURE.match(line)]
     assert [line.split()[0] for line in lines] == ["code", "half", "cal_cycles", "notch_hz"]
-    assert figures["cal_cycles"] == 275
+    assert figures["cal_cycles"] == 285
     code, half = int(figures["code"]), int(figures["half"])
     expected = w0(parameters(), code >> 6, 2 * (code & 63) + half)
     assert figures["notch_hz"] == pytest.approx(expected, rel=1e-9)

@@ -100,7 +100,7 @@ Five targets run outside CI: `make budget` writes the core budget table (`doc/bu
 
 ## CPU
 
-One whole-circuit calibration at tt and 20 MHz (`make calibrate`) took 8.4 CPU-minutes on the extracted core in a run made while two other calibrations shared the machine, against 6.2 on the schematic. Its calibration transient resolves the flip-flop's edges with `trtol = 1` and a 1 ns step limit, and it stops when `cal_done` rises, 275 clock cycles after `cal_start`. The 200 mVpp interferer and the idle current come from a second, ordinary transient of the analog part at the kept code, and both transients use KLU. The 40 MHz clock pin is driven by a full-swing sine, because the pin feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
+One whole-circuit calibration at tt and 20 MHz (`make calibrate`) took 8.4 CPU-minutes on the extracted core in a run made while two other calibrations shared the machine, against 6.2 on the schematic. Its calibration transient resolves the flip-flop's edges with `trtol = 1` and a 1 ns step limit, and it stops when `cal_done` rises, 285 clock cycles after `cal_start`. The 200 mVpp interferer and the idle current come from a second, ordinary transient of the analog part at the kept code, and both transients use KLU. The 40 MHz clock pin is driven by a full-swing sine, because the pin feeds only the FSM's receiver in d_cosim and a pulse source's breakpoints cost half the run.
 
 The bench plumbing (`hopin/bench.py`) kills an ngspice run that uses no CPU for 60 s, as a d_cosim run whose Icarus image could not be opened did, and starts it again, at most twice, reporting each restart in the run's `command.log`. A restarted run's time in the table includes the 60 s.
 
@@ -108,7 +108,7 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 353.3 CPU-minutes and 68 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 10.1 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The run before the grounded leads changed, on fd378c7, took 303.2 CPU-minutes and 58 minutes, with 9.6 minutes for its longest calibrate run; the leads and the 14th gms unit add instances to every bench that holds the core, and the `tuning`, `stability` and `bracket` benches grew most (43.2, 42.9 and 24.0 CPU-minutes against 33.8, 34.8 and 16.1). The same benches took 357.1 CPU-minutes on 9eb68d5, 235.1 on 758dd9a, 244.8 on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on machines of this kind, so the host moves the figure by a quarter or more. On a 2-core machine such a run would need about three hours, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 29.3, stability 90 for 27.5, response and passband 60 for 12.4, bracket 40 for 12.7, model 30 for 9.4, fsm_flow 15 for 5.3, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 6 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 353.3 CPU-minutes and 68 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 10.1 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The run before the grounded leads changed, on fd378c7, took 303.2 CPU-minutes and 58 minutes, with 9.6 minutes for its longest calibrate run; the leads and the 14th gms unit add instances to every bench that holds the core, and the `tuning`, `stability` and `bracket` benches grew most (43.2, 42.9 and 24.0 CPU-minutes against 33.8, 34.8 and 16.1). The same benches took 357.1 CPU-minutes on 9eb68d5, 235.1 on 758dd9a, 244.8 on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on machines of this kind, so the host moves the figure by a quarter or more. On a 2-core machine such a run would need about three hours, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 29.3, stability 90 for 27.5, response and passband 60 for 12.4, bracket 40 for 12.7, model 30 for 9.4, fsm_flow 20 for 6.9 (a run of the FSM with its log table on this machine, outside CI), fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 6 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
