@@ -134,17 +134,20 @@ CELLS = [
     ("deg2", "itune pcas ncas nload {cm} vdd vss vdd vss gm_tuned units=5 deg=2",
      "itune ncas vdd vss cmfb units=1"),
     ("sum", "ib_core spcas sncas snload {cm} vdd vss gm_sum units=13", "ib_cmfb sncas vdd vss cmfb units=3"),
+    ("sums", "ib_core spcas sncas snload {cm} vdd vss gm_sum units=14 deg=1.07",
+     "ib_cmfb sncas vdd vss cmfb units=3"),
 ]
-CELL_NAMES = {"deg1": "gm_tuned, deg=1", "deg2": "gm_tuned units=5 deg=2", "sum": "gm_sum units=13"}
+CELL_NAMES = {"deg1": "gm_tuned, deg=1", "deg2": "gm_tuned units=5 deg=2", "sum": "gm_sum units=13",
+              "sums": "gm_sum units=14 deg=1.07"}
 # the summer shares its outputs with a second, idle cell, as gmf and gms do
-SHARED = {"sum"}
+SHARED = {"sum", "sums"}
 INSTANCES = [
     ("gm1", "deg1", "vi"),
     ("gm2", "deg1", "bp"),
     ("gm3", "deg2", "bp"),
     ("gm4", "deg2", "lp"),
     ("gmf", "sum", "vi"),
-    ("gms", "sum", "bp"),
+    ("gms", "sums", "bp"),
 ]
 # each run drives one instance of every cell
 DRIVES = [("gm1", "gm3", "gmf"), ("gm2", "gm4", "gms")]

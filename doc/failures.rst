@@ -1117,3 +1117,14 @@ Calibration under opposite 3-sigma limiter offsets
    At q = 0 each search moves by about 12% of w0, and where the two band choices differ
    the direct search of the lower band can stop at code 63. The 20 MHz tone there keeps
    band 1, code 45 with the half step, 1.358% low, and ``logic_bench`` stays listed.
+
+Budget table behind the core
+   ``make budget`` on commit 5e13bee stopped at its own check of the small-signal
+   transient against ``.ac``: the two disagreed on the bp phase at 20 MHz by 0.59 mrad,
+   against the 0.5 mrad that the bench accepts, at the fixed code 146 that the bench
+   takes from an earlier calibration. The transient runs at the default tolerances, and
+   the grounded leads now sit a few uV from zero drain-source voltage. The cause was not
+   run down, so ``doc/budget.rst`` still comes from commit 092ea89, before the grounded
+   leads and the 14th gms unit. The bench's compression runs now model gms as its own
+   cell (14 units at 1.07 times the degeneration) in place of a copy of gmf, but they
+   have not run since.
