@@ -596,19 +596,16 @@ DAC settling
    ``ff_hot_low_supply`` (0.25 uA a unit) and largest at ``ss_cold_passives_low``
    (0.74 uA).
 
-Range-end mismatch at 835e509
------------------------------
+Range-end mismatch
+------------------
 
-The run ``range_end_mismatch-835e509`` was made on commit 835e509 with ``make
-range_end_mismatch RANGE_END_OUT=...``, two calibrations at a time. Its ten calibrations
-took 59 CPU-minutes (user and system) and 38 minutes, 5.4 to 7.9 minutes each on a
-shared machine, against the 6 minutes budgeted for one run. The code is given as band
-and in-band code. Figures in bold are beyond the limit of their row: at least 35 dB of
-depth and of rejection, at most 0.5% of notch error and at most 300 cycles. signoff
-judges the samples by ``notch_depth_mismatch`` alone. The error, rejection and cycles of
-a sample are compared here by hand with the limits of ``notch_frequency``, ``function``
-and ``calibration_time``, whose rows carry no samples. The last column is the net alpha
-implied by the depth and the error at Q = 1.
+The run was made on commit 5e13bee with ``make range_end_mismatch CORES=7``, up to
+seven calibrations side by side, with the FSM's mean in the log of the DAC current.
+Each calibration took 285 cycles. The code is given as band and in-band code. Figures in
+bold are beyond the limit of their row: at least 35 dB of depth and of rejection and at
+most 0.5% of notch error. signoff judges the samples by ``notch_depth_mismatch`` alone.
+The error and rejection of a sample are compared here with the limits of
+``notch_frequency`` and ``function``, whose rows carry no samples.
 
 .. list-table::
    :header-rows: 1
@@ -617,116 +614,90 @@ implied by the depth and the error at Q = 1.
      - Run
      - Code
      - Half step
-     - Cycles
      - Error, %
      - Depth, dB
      - Rejection, dB
-     - Implied alpha, %
    * - ``ss_cold``, 24 MHz
      - nominal
-     - 3/37
+     - 3/47
      - 1
-     - 275
-     - 0.41
+     - 0.43
+     - 39.8
+     - **34.6**
+   * - ``ss_cold``, 24 MHz
+     - sample 1
+     - 3/45
+     - 1
+     - **0.70**
+     - **34.9**
+     - **31.6**
+   * - ``ss_cold``, 24 MHz
+     - sample 2
+     - 3/43
+     - 1
+     - 0.26
+     - 36.0
      - 36.8
-     - 38.8
-     - 1.19
-   * - ``ss_cold``, 24 MHz
-     - sample 1
-     - 3/32
-     - 0
-     - 275
-     - 0.06
-     - **33.5**
-     - **32.9**
-     - 2.10
-   * - ``ss_cold``, 24 MHz
-     - sample 2
-     - 3/34
-     - 1
-     - 275
-     - **0.68**
-     - **25.4**
-     - **26.1**
-     - 5.19
    * - ``ss_cold``, 24 MHz
      - sample 3
-     - 3/34
+     - 3/45
      - 1
-     - 275
-     - 0.37
-     - 41.8
-     - 64.8
-     - 0.33
+     - **0.76**
+     - **34.6**
+     - **32.3**
    * - ``ss_cold``, 24 MHz
      - sample 4
-     - 3/35
-     - 1
-     - 275
-     - **0.63**
-     - **34.9**
-     - 38.3
-     - 1.28
+     - 3/46
+     - 0
+     - 0.43
+     - **34.1**
+     - 35.7
    * - ``ff_hot``, 16 MHz
      - nominal
-     - 0/21
+     - 1/17
      - 0
-     - 275
-     - 0.04
-     - 38.3
-     - **34.9**
-     - 1.21
+     - 0.12
+     - 38.6
+     - 36.9
    * - ``ff_hot``, 16 MHz
      - sample 1
-     - 0/14
-     - 0
-     - 275
-     - 0.38
-     - **32.3**
-     - **31.9**
-     - 2.31
+     - 0/37
+     - 1
+     - 0.25
+     - 41.6
+     - 43.8
    * - ``ff_hot``, 16 MHz
      - sample 2
-     - 0/16
+     - 0/36
      - 0
-     - 275
-     - 0.16
-     - **27.6**
-     - **27.1**
-     - 4.13
+     - 0.08
+     - 47.0
+     - 38.6
    * - ``ff_hot``, 16 MHz
      - sample 3
-     - 0/18
+     - 1/12
      - 1
-     - 275
-     - **0.54**
-     - 35.7
-     - 40.8
-     - 1.24
+     - 0.03
+     - **33.1**
+     - **32.4**
    * - ``ff_hot``, 16 MHz
      - sample 4
-     - 0/22
+     - 1/17
      - 1
-     - 275
      - 0.17
-     - 35.7
+     - 40.3
      - 35.8
-     - 1.60
 
-In these ten runs neither end clips. Every kept code at ``ss_cold`` and 24 MHz lies in
-band 3 at in-band code 32 to 37 of 63, and every one at ``ff_hot`` and 16 MHz lies in
-band 0 at 14 to 22, so the clipping that case E3 describes does not occur here. The
-error still exceeds 0.5% in three of the eight samples (0.68% and 0.63% at ``ss_cold``
-and 24 MHz, 0.54% at ``ff_hot`` and 16 MHz), and the nominal error at ``ss_cold`` and
-24 MHz is already 0.41%. ``notch_depth_mismatch`` is missed in five samples. The depth
-follows the draw rather than the range end: sample 2 is the worst at both ends, with an
-implied net alpha of 5.2% and 4.1%, while its error is 0.68% and 0.16%. The nominal run
-at ``ff_hot`` and 16 MHz rejects the interferer by 34.9 dB against 35, 3.4 dB less than
-its .ac depth.
-
-The rows ``power`` and ``function_typical`` are held at tt alone, but a run at a named
-corner judges every row there, so their verdicts in this run (7.32 mW at ``ff_hot``)
-do not apply.
+Neither end clips. At ``ff_hot`` and 16 MHz the tone lies in the overlap of bands 0 and
+1, and the samples keep either band, each within 0.25% of the tone. At ``ss_cold`` and
+24 MHz the error exceeds 0.5% in two of the four samples and the depth or the rejection
+misses 35 dB in three. At ``ss_cold`` the ``.ac`` and the interferer transient after the
+calibration start from ngspice's transient operating point, which leaves the plates of
+the open band groups at about 0.47 V, where the calibration transient and the silicon
+keep them near 0 V. In band 3 that reads the notch about 0.29% high (failure log,
+Operating point at ss_cold), so the ``ss_cold`` errors, depths and rejections here
+include that offset. The earlier run of this case on commit 835e509 had errors up to
+0.68% and five of eight samples below 35 dB of depth.
 
 Not run
 -------
