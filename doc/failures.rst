@@ -626,6 +626,11 @@ Operating point at ss_cold
    codes converge at DC, in 1.7 minutes against 12.1, but the other 6 still fell back, so
    the deck read a step of 1.61% in place of 1.26%. Nodesets taken from one corner's
    solution are not a bench setting for every corner, and none was kept.
+   The ``calibrate`` bench meets the same offset at ``ss_cold``: its calibration
+   transient grounds the plates at code 0 and keeps them near 0 V as the bands open, but
+   the ``.ac`` and the interferer transient at the kept code start from the transient
+   operating point, so their notch error, depth and rejection in bands 1 to 3 include it.
+   Neither ``.nodeset`` nor ``.ic`` on the plates reaches the transient fallback.
 
 Net alpha over a band
    The ``biquad`` bench at tt gives net alpha from -1.40% to +3.79% over the ends of the
