@@ -341,7 +341,7 @@ direct search in the lower band can then need up to 29% above the band-trial cod
 next band, while the lower band reaches only 23% above it. At 20 MHz that search stops at
 code 63, and the mean falls low.
 
-The ``model`` bench in the clean-clone CI run on commit fb12a4f, biquad core extracted:
+The ``model`` bench in the clean-clone CI run on commit d6c08cb, biquad core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -351,38 +351,40 @@ The ``model`` bench in the clean-clone CI run on commit fb12a4f, biquad core ext
      - ss_cold
      - ff_hot
    * - ``w0_exponent``
-     - 0.936
-     - 0.946
-     - 0.921
+     - 0.933
+     - 0.942
+     - 0.916
    * - kept value for 16, 20 and 24 MHz (band times 128 plus twice the code plus the half step)
-     - 168, 397, 469
-     - 283, 433, 479
-     - 163, 321, 467
+     - 169, 397, 469
+     - 284, 435, 481
+     - 163, 323, 467
    * - ``agreement`` at 16, 20 and 24 MHz, %
-     - 0.017, 0.016, 0.213
-     - 0.113, 0.167, 0.387
-     - 0.255, 0.246, 0.046
+     - 0.008, 0.041, 0.371
+     - 0.056, 0.160, 0.374
+     - 0.219, 0.106, 0.231
    * - ``notch_agreement_pct`` (row ``model_agreement``, at most 0.5)
-     - 0.213
-     - 0.387
-     - 0.255
+     - 0.371
+     - 0.374
+     - 0.231
    * - transistors' notch at the model's code against the tone, %
-     - 0.029, 0.120, 0.046
-     - 0.126, 0.103, 0.242
-     - 0.525, 0.067, 0.037
+     - 0.094, 0.113, 0.465
+     - 0.004, 0.518, 0.763
+     - 0.411, 0.391, 0.355
    * - ``im3_dbc``, model estimate at the code for 20 MHz
      - -55.6
      - -49.4
      - -60.2
    * - minutes of the run, first file to last, eight runs side by side
-     - 2.4
-     - 6.5
-     - 2.2
+     - 2.7
+     - 7.5
+     - 2.5
 
-Every model calibration took 275 cycles. The transistors' notch at the model's code for
-16 MHz at ff_hot lies 0.52% from the tone, which is the model's kept code and not a
+Every model calibration took 285 cycles. The transistors' notch at the model's code lies
+up to 0.76% from the tone (24 MHz at ss_cold), which is the model's kept code and not a
 calibration of the transistors: the ``notch_frequency`` rows come from the ``calibrate``
-bench.
+bench. At ss_cold the transistors' ``.ac`` starts from ngspice's transient operating
+point, which reads bands 1 to 3 high by up to 0.29% (failure log, Operating point at
+ss_cold).
 
 Planted fault
 -------------

@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 23 December 2026 on commit 9993989. A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
+From the clean-clone CI run of 23 December 2026 on commit d6c08cb. A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ From the clean-clone CI run of 23 December 2026 on commit 9993989. A figure mark
 | passband gain at 60 MHz, notch calibrated to 20 MHz | at least -2, at most 0.5 | -1.5318 | dB | ss_cold ftone=20000000.0 | -1.5318 | -0.4194 | met on the schematic | extracted core |
 | HD3 for 200 mVpp differential at 5 MHz | at most -40 | -46.54 | dBc | ss_cold ftone=20000000.0 | -53.009 | -46.54 | met on the schematic | extracted core |
 | output noise, differential, 1 to 60 MHz, from .noise | at most 400 | 481.66 | uV | ff_hot ftone=20000000.0 | 369.45 | 481.66 | missed on the schematic | extracted core |
-| cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 275 | cycles | tt ftone=16000000.0 | 275 | 275 | met on the schematic | extracted core |
+| cal_start to cal_done, in 40 MHz clock cycles, logic in d_cosim | at most 300 | 285 | cycles | tt ftone=16000000.0 | 285 | 285 | met on the schematic | extracted core |
 | supply power, notch at 24 MHz, calibration idle | at most 5 | 4.9823 | mW | tt ftone=24000000.0 | 4.9823 | 4.9823 | met on the schematic | extracted core |
 | notch depth at 20 MHz, stretch goal | at least 45 | 41.909 | dB | ss_cold ftone=20000000.0 | 41.909 | 47.139 | missed on the schematic (stretch) | extracted core |
 | IM3 for tones at 5 and 5.5 MHz, model estimate | no limit | -55.625 | dBc | tt | -60.158 | -49.437 | measured on the schematic (stretch) | model and extracted core |
@@ -40,13 +40,13 @@ From the clean-clone CI run of 23 December 2026 on commit 9993989. A figure mark
 | whole circuit on transistors, calibrated, rejects a 20 MHz tone in transient | at least 35 | 40.508 | dB | ff_hot ftone=20000000.0 | 40.508 | 53.101 | met on the schematic | extracted core |
 | least phase margin of every feedback amplifier loop | at least 45 | 62.235 | deg | tt | 62.235 | 83.135 | met on the schematic | extracted core |
 | self-biased blocks from zero current to settled, after supply and enable | at most 5 | 3.6295 | us | ss_cold | 2.37 | 3.6295 | met on the schematic | extracted core |
-| self-checking bench of the calibration logic around the model | at most 0 | 8 |  | tt | 8 | 8 | missed | logic and model |
+| self-checking bench of the calibration logic around the model | at most 0 | 1 |  | tt | 1 | 1 | missed | logic and model |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
 | routing and DRC violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed logic |
-| setup slack at the slow corner with a 5% derate | at least 0 | 14.921 | ns | tt | 14.921 | 14.921 | met | routed logic |
-| hold slack at the slow corner with a 5% derate | at least 0 | 0.2151 | ns | tt | 0.2151 | 0.2151 | met | routed logic |
-| setup slack at the fast corner with a 5% derate | at least 0 | 22.447 | ns | tt | 22.447 | 22.447 | met | routed logic |
-| hold slack at the fast corner with a 5% derate | at least 0 | 0.1826 | ns | tt | 0.1826 | 0.1826 | met | routed logic |
+| setup slack at the slow corner with a 5% derate | at least 0 | 4.5932 | ns | tt | 4.5932 | 4.5932 | met | routed logic |
+| hold slack at the slow corner with a 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | 0.08 | met | routed logic |
+| setup slack at the fast corner with a 5% derate | at least 0 | 19.439 | ns | tt | 19.439 | 19.439 | met | routed logic |
+| hold slack at the fast corner with a 5% derate | at least 0 | 0.1057 | ns | tt | 0.1057 | 0.1057 | met | routed logic |
 | least V_DS - V_DSAT of a tuned cell's stacked devices, 100 mV of signal | at least 50 | 15.622 | mV | ss_cold | 15.622 | 38.392 | missed on the schematic | schematic |
 | HD3 of a tuned cell at 100 mV peak, mid code | at most -50 | -51.238 | dBc | ff_hot | -52.833 | -51.238 | met on the schematic | schematic |
 | gm at the calibration amplitude against small-signal gm, mid code | at least -0.05, at most 0.05 | -0.07095 | % | ss_cold | -0.07095 | -0.054907 | missed on the schematic | schematic |
@@ -108,34 +108,34 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 353.3 CPU-minutes and 68 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 10.1 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The run before the grounded leads changed, on fd378c7, took 303.2 CPU-minutes and 58 minutes, with 9.6 minutes for its longest calibrate run; the leads and the 14th gms unit add instances to every bench that holds the core, and the `tuning`, `stability` and `bracket` benches grew most (43.2, 42.9 and 24.0 CPU-minutes against 33.8, 34.8 and 16.1). The same benches took 357.1 CPU-minutes on 9eb68d5, 235.1 on 758dd9a, 244.8 on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on machines of this kind, so the host moves the figure by a quarter or more. On a 2-core machine such a run would need about three hours, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 29.3, stability 90 for 27.5, response and passband 60 for 12.4, bracket 40 for 12.7, model 30 for 9.4, fsm_flow 20 for 6.9 (a run of the FSM with its log table on this machine, outside CI), fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 6 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 285.0 CPU-minutes and 48 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 9.6 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The run on 9993989, with the same analog circuits and the FSM before its mean in log current, took 353.3 CPU-minutes and 68 minutes, with 10.1 minutes for its longest calibrate run and 43.2, 42.9 and 24.0 CPU-minutes in the `tuning`, `stability` and `bracket` benches against 20.3, 32.1 and 10.4 here, so the host and its load move the figure by a fifth or more. The same benches took 303.2 CPU-minutes on fd378c7, 357.1 on 9eb68d5, 235.1 on 758dd9a, 244.8 on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on machines of this kind. On a 2-core machine such a run would need well over two hours, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 29.3, stability 90 for 27.5, response and passband 60 for 12.4, bracket 40 for 12.7, model 30 for 9.4, fsm_flow 20 for 9.1, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 6 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the clean-clone CI run on commit 9993989, whose .ci/run took 353.3 CPU-minutes (user and system) and 68 minutes on 8 cores.
+From the clean-clone CI run on commit d6c08cb, whose .ci/run took 285.0 CPU-minutes (user and system) and 48 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 2.7 | 4.8 |
-| bp_load | 3 | 1.0 | 3.0 |
-| bracket | 3 | 12.7 | 24.0 |
+| biquad | 3 | 1.9 | 3.6 |
+| bp_load | 3 | 0.9 | 2.6 |
+| bracket | 3 | 5.9 | 10.4 |
 | buffer | 3 | 0.1 | 0.2 |
-| calibrate | 17 | 10.1 | 131.8 |
-| dac | 11 | 0.9 | 6.0 |
-| dac_step | 3 | 1.7 | 3.2 |
-| decision_noise | 3 | 5.7 | 9.1 |
+| calibrate | 17 | 9.6 | 136.9 |
+| dac | 11 | 1.0 | 6.3 |
+| dac_step | 3 | 0.9 | 2.1 |
+| decision_noise | 3 | 2.2 | 3.6 |
 | fsm_bench | 1 | 0.9 | 0.9 |
-| fsm_flow | 1 | 3.8 | 3.8 |
+| fsm_flow | 1 | 9.1 | 9.1 |
 | fsm_reset | 1 | 0.0 | 0.0 |
-| gm_tuned | 3 | 0.7 | 2.0 |
-| model | 3 | 8.6 | 15.2 |
+| gm_tuned | 3 | 0.8 | 2.3 |
+| model | 3 | 7.5 | 12.7 |
 | mux | 3 | 0.0 | 0.0 |
-| passband | 6 | 9.3 | 31.5 |
-| response | 3 | 10.1 | 19.7 |
-| stability | 3 | 27.5 | 42.9 |
+| passband | 6 | 4.6 | 15.7 |
+| response | 3 | 8.2 | 16.0 |
+| stability | 3 | 17.6 | 32.1 |
 | startup | 3 | 0.3 | 0.8 |
-| tuning | 3 | 29.3 | 43.2 |
-| all | 76 | | 342.1 |
+| tuning | 3 | 13.7 | 20.3 |
+| all | 76 | | 275.6 |
 
 <!-- end of cpu -->
 
