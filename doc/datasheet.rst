@@ -43,7 +43,7 @@ direct (A). The limiters are then switched off and the signal input is selected.
 search's crossing is taken at its code with the half step, and the kept code and half
 step are those whose DAC current lies nearest the geometric mean of the two crossings'
 currents. The FSM finds them in a table of the log of the DAC current (law of eighths,
-below), one lookup a clock cycle: the two crossings, a 7-step binary search and a last
+above), one lookup a clock cycle: the two crossings, a 7-step binary search and a last
 step that rounds to the nearer value. A limiter offset moves the two searches by the same ratio of
 w0 in opposite directions, and w0 follows a power of the tune current, so the mean in
 log current cancels the limiters' offsets and delay mismatch, also where the two

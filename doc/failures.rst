@@ -613,19 +613,21 @@ Operating point at ss_cold
 
    A later look on commit 5f8b311 (the ``tuning`` deck of the crossing run with the
    supply at 1.62 V, and copies that only solve the operating point at code 0) found
-   that the kit's inverters, the bias cell and the DAC each converge alone, and the
-   failure appears once the biquad is in: with gmin left at 1e-7 S the whole circuit
-   converges, and at 1e-8 S it does not. The transient solution differs from the DC one
-   where a node is held only by leakage. The plates of the open band groups sit at
-   about 0.47 V, where the start-up transient lifted them through their MIMs, against
-   0 V at DC, and so does the silicon, whose switches ground the plates at code 0 and
-   leave them there when they open. The open plates' drain junctions then carry less
-   capacitance, and the ``.ac`` notch reads high by 0.09, 0.18 and 0.29% in bands 1, 2
-   and 3. Nodesets at 18 nodes taken from the transient solution (bp, lp and sum, their
-   common-mode lines, vip, vin, vcm and the core bias lines) let 35 of the deck's 41
-   codes converge at DC, in 1.7 minutes against 12.1, but the other 6 still fell back, so
-   the deck read a step of 1.61% in place of 1.26%. Nodesets taken from one corner's
-   solution are not a bench setting for every corner, and none was kept.
+   that the bias cell alone converges, and so do the kit's inverters and the DAC with a
+   1 nS shunt on the nodes that the removed blocks left open. The whole analog part
+   without the buffer or without the mux still fails, so the failure comes with the
+   biquad. With gmin left at 1e-7 S the whole circuit converges, and at 1e-8 S it does
+   not. The transient solution differs from the DC one where a node is held only by
+   leakage. The plates of the open band groups sit at about 0.47 V, where the start-up
+   transient lifted them through their MIMs, against 0 V at DC. The silicon keeps them
+   at 0 V too, because its switches ground the plates at code 0 and leave them there
+   when they open. The open plates' drain junctions then carry less capacitance, and the
+   ``.ac`` notch reads high by 0.09, 0.18 and 0.29% in bands 1, 2 and 3. Nodesets at 18
+   nodes taken from the transient solution (bp, lp and sum, their common-mode lines,
+   vip, vin, vcm and the core bias lines) let 35 of the deck's 41 codes converge at DC,
+   in 1.7 minutes against 12.1, but the other 6 still fell back, so the deck read a step
+   of 1.61% in place of 1.26%. Nodesets taken from one corner's solution are not a bench
+   setting for every corner, and none was kept.
    The ``calibrate`` bench meets the same offset at ``ss_cold``: its calibration
    transient grounds the plates at code 0 and keeps them near 0 V as the bands open, but
    the ``.ac`` and the interferer transient at the kept code start from the transient

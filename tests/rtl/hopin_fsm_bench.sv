@@ -224,8 +224,8 @@ module hopin_fsm_bench;
             tone_case("offsets -2/+2 mV", tones[i]);
         end
 
-        // The law's relative step jumps at each eighth of the codes, so the mean of two
-        // searches that straddle such a jump is not the code of the tone. The tones step
+        // The law's relative step jumps at each eighth of the codes, so a mean taken in
+        // code of two searches that straddle such a jump is not the code of the tone. The tones step
         // by 1.5% over the range to meet the jumps wherever they fall.
         set_offsets(OFFSET_3SIGMA, -OFFSET_3SIGMA);
         for (real tone = 16.0e6; tone < 24.0e6; tone *= 1.015)
