@@ -153,12 +153,14 @@ class Resistor:
             canvas.box("poly", px, sy, px + length, sy + self.w)
             canvas.box("polyres", px + self.head, sy, px + self.head + self.l, sy + self.w)
             for hx in (px, px + self.head + self.l):
+                # each head's 2 um contact slots end at the body and stop 80 nm short of the
+                # strip's outer end, so the nitride cut, 95 nm past that end, encloses them by 175 nm
+                lx1 = hx if hx == px else hx - 80
                 slots = max(1, int((self.w - 160 - 190) // 710) + 1)
                 first = sy + self.w / 2 - (slots - 1) * 710 / 2
                 for s in range(slots):
                     cy = first + s * 710
-                    canvas.box("licon", hx + 80, cy - 95, hx + 2080, cy + 95)
-                lx1 = hx if hx == px else hx - 80
+                    canvas.box("licon", lx1 + 80, cy - 95, lx1 + 2080, cy + 95)
                 canvas.box("li", lx1, sy, lx1 + 2160, sy + self.w)
                 rows = max(1, int((self.w - 170 - 80) // 360) + 1)
                 first = sy + self.w / 2 - (rows - 1) * 360 / 2

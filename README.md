@@ -86,11 +86,11 @@ Run the main job, a whole-circuit calibration at the typical corner to a 20 MHz 
 
     make calibrate
 
-Run the tests, as CI does (measurement code and the model's run top in Python, and the FSM's self-check and the model's known-answer check in Icarus):
+Run the tests, as CI does (measurement code, the model's run top and the drawn core's nitride cut in Python, and the FSM's self-check and the model's known-answer check in Icarus):
 
     make test
 
-`make bench BENCH=name CORNER=ss_cold` runs any bench at one corner (`FTONE=24e6` sets the tone for `calibrate`, `response` and `bracket`), and `make signoff` runs the whole sign-off of the models configuration. `make layout` draws the biquad core into `build/layout/biquad.gds` (never committed), which `signoff/biquad.toml` checks with Magic DRC, KLayout DRC and netgen LVS. `make extracted` then has signoff extract it with Magic and folds the result with `layout/fold.py` into `build/extracted/biquad_folded.spice`: the parallel fingers of each device become one instance with `m`, and couplings under 0.1 fF move to ground at both ends. The models configuration simulates the core from that netlist, and signoff matches it against the schematic before every run. The core's own configuration simulates Magic's netlist as it is. The targets that simulate build it first. CI (`.ci/run`) installs the Python packages, runs `make test`, builds the layout and its extraction, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots, and `make layout_png` the layout picture.
+`make bench BENCH=name CORNER=ss_cold` runs any bench at one corner (`FTONE=24e6` sets the tone for `calibrate`, `response` and `bracket`), and `make signoff` runs the whole sign-off of the models configuration. `make layout` draws the biquad core into `build/layout/biquad.gds` (never committed), which `signoff/biquad.toml` checks with Magic DRC, KLayout DRC and netgen LVS. The kit's KLayout deck does not carry rule licon.15 of the kit's rule manual (the nitride poly cut encloses each contact on poly by 0.1 um), so `tests/test_layout.py` draws the core in memory and checks that rule alone, in `make test`. `make extracted` then has signoff extract it with Magic and folds the result with `layout/fold.py` into `build/extracted/biquad_folded.spice`: the parallel fingers of each device become one instance with `m`, and couplings under 0.1 fF move to ground at both ends. The models configuration simulates the core from that netlist, and signoff matches it against the schematic before every run. The core's own configuration simulates Magic's netlist as it is. The targets that simulate build it first. CI (`.ci/run`) installs the Python packages, runs `make test`, builds the layout and its extraction, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make plots` (which installs matplotlib) redraws the datasheet's plots, and `make layout_png` the layout picture.
 
 `make fsm_flow` takes the calibration FSM through the stock sky130hd flow of OpenROAD-flow-scripts (`flow/fsm/config.mk` and `flow/fsm/constraint.sdc`) into `build/fsm_flow`. It then loads the final database in OpenSTA twice, once with the slow Liberty (ss, 1.60 V, -40 C) and once with the fast one (ff, 1.95 V, 100 C), each with a 5% derate, and prints the detailed router's final violations with the antenna nets and the worst setup and hold slack at each corner. The flow itself repairs both corners, hold with a 0.1 ns margin. In sign-off the same script is the `fsm_flow` bench, which runs once rather than at each corner.
 
@@ -150,6 +150,6 @@ From the clean-clone CI run on commit d6c08cb, whose .ci/run took 285.0 CPU-minu
 | `benches/` | ngspice decks and the command benches `calibrate`, `response`, `bracket`, `model` and `fsm_flow` |
 | `hopin/` | bench plumbing and the measurement code (tone fits, notch search, cycle counts, limiter path timing, flow and timing reports) |
 | `flow/` | the OpenROAD flow configuration and constraints of the calibration FSM |
-| `tests/` | tests of the measurement code and the model, the FSM's Icarus self-check, and the logic bench and reset test around the model |
+| `tests/` | tests of the measurement code, the model and the drawn core's nitride cut, the FSM's Icarus self-check, and the logic bench and reset test around the model |
 | `signoff/` | the sign-off configurations (the models configuration of the whole circuit and the analog configuration of the drawn core), the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure log, core budget table, crossing runs and the model |
