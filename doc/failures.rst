@@ -1072,6 +1072,16 @@ Crossing corner list with a space
    ``signoff sim`` took the second half as stray arguments. ``make crossings_range`` had
    the same list. The list is now built from two one-word variables.
 
+Nitride cut short of the resistor contacts
+   Rule licon.15 of the kit's rule manual asks the nitride poly cut to enclose each
+   contact on poly by 0.1 um. The kit's KLayout deck, which signoff's DRC runs, does not
+   carry that rule, and it passed the drawn core while 86 contacts were enclosed by only
+   95 nm. They were the contact slots at the second head of every high-sheet poly strip,
+   which ran to the strip's very end, where the cut stops 95 nm beyond the poly. The
+   slots now stop 80 nm short of the end, as at the first head, and the cut encloses them
+   by 175 nm. Magic's extraction is the same as before. ``tests/test_layout.py`` checks
+   the rule on the drawn core in ``make test``.
+
 Model and logic
 ---------------
 
