@@ -617,16 +617,21 @@ def core(layout, flat, subckt):
     return top
 
 
+# the whole core from its schematics, in a layout of its own
+def drawn_core():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    subckts = read_netlists()
+    core(layout, flatten(subckts), subckts["biquad"])
+    return layout
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--png", help="also write a picture of the layout here")
     args = parser.parse_args()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    subckts = read_netlists()
-    flat = flatten(subckts)
-    core(layout, flat, subckts["biquad"])
+    layout = drawn_core()
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
     layout.write(args.gds)
     if args.png:
