@@ -20,7 +20,7 @@ pd --> FSM (clk, enable, cal_start) --> code[7:6] --> switched MIM groups at bp 
 
 <!-- results: written by scripts/results.py -->
 
-From the clean-clone CI run of 24 December 2026 on commit e632b1e. A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
+From the clean-clone CI run of 24 December 2026 on commit fb0a9cd. A figure marked extracted core comes from a bench that simulates the biquad core from its extracted layout and every other block from its schematic; a figure marked schematic comes from schematics alone. The model's figures come from the real-number model with its parameters from block runs, compared with the extracted core; the logic's come from the FSM in Icarus, around the model, or through the OpenROAD flow. The Status column is signoff's own wording, which reads "on the schematic" for the extracted-core figures as well; the Source column gives the netlists that the figure came from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -108,34 +108,34 @@ The table gives each bench's time in the sign-off run named in it. Each run is o
 
 The calibrate runs are the largest share. Since the models configuration simulates the drawn core from its extraction, every bench that instantiates the biquad costs more than on the schematic, although the extraction is folded: on Magic's netlist as it is, with each finger a transistor of its own, one calibration was stopped after 16.6 CPU-minutes still inside its calibration transient. At ss_cold every operating point of the analog part falls back to ngspice's transient solution (design review, case C5), which makes those runs the slowest.
 
-The whole .ci/run on the commit named below took 255.7 CPU-minutes and 48 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 7.2 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The run on d6c08cb, with the same circuits and logic, took 285.0 CPU-minutes and 48 minutes, with 9.6 minutes for its longest calibrate run. The run on 9993989, with the same analog circuits and the FSM before its mean in log current, took 353.3 CPU-minutes and 68 minutes, with 10.1 minutes for its longest calibrate run and 43.2, 42.9 and 24.0 CPU-minutes in the `tuning`, `stability` and `bracket` benches against 23.4, 29.3 and 11.2 here, so the host and its load move the figure by a fifth or more. The same benches took 303.2 CPU-minutes on fd378c7, 357.1 on 9eb68d5, 235.1 on 758dd9a, 244.8 on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on machines of this kind. On a 2-core machine such a run would need well over two hours, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 29.3, stability 90 for 27.5, response and passband 60 for 12.4, bracket 40 for 12.7, model 30 for 9.4, fsm_flow 20 for 9.1, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 6 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
+The whole .ci/run on the commit named below took 267.0 CPU-minutes and 50 minutes on 8 cores, over the 180 allowed (listed as `ci_cpu`), and its longest calibrate run 7.3 minutes, over the 6 budgeted (listed as `calibrate_cpu`). The runs on e632b1e and d6c08cb, with the same circuits and logic, took 255.7 and 285.0 CPU-minutes and 48 minutes each, with 7.2 and 9.6 minutes for their longest calibrate runs. The run on 9993989, with the same analog circuits and the FSM before its mean in log current, took 353.3 CPU-minutes and 68 minutes, with 10.1 minutes for its longest calibrate run and 43.2, 42.9 and 24.0 CPU-minutes in the `tuning`, `stability` and `bracket` benches against 25.6, 31.8 and 13.0 here, so the host and its load move the figure by a fifth or more. The same benches took 303.2 CPU-minutes on fd378c7, 357.1 on 9eb68d5, 235.1 on 758dd9a, 244.8 on fb12a4f, 232.6 on 93c10b1 and 265.9 on b93a1fd on machines of this kind. On a 2-core machine such a run would need well over two hours, past the two hours that CI allows. Each bench's `minutes` in `signoff/hopin.toml` is at least twice its longest run in these runs and in the crossing runs (`doc/crossings.rst`): calibrate 90 for 12.2, tuning 90 for 29.3, stability 90 for 27.5, response and passband 60 for 12.4, bracket 40 for 12.7, model 30 for 9.4, fsm_flow 25 for 9.9, fsm_bench 5 and fsm_reset 2 for under 1.2 minutes, and the default 30 for the rest of the CI benches, whose longest run is under 6 minutes. The bench plumbing sets no wall-clock stop of its own. The drawn core's configuration (`signoff/biquad.toml`) adds its DRC, LVS and extraction (about 35 s) and the `biquad` bench on the extracted core at the two ends of the range (about 2.5 minutes at three corners).
 
 <!-- cpu: written by scripts/cpu.py -->
 
-From the clean-clone CI run on commit e632b1e, whose .ci/run took 255.7 CPU-minutes (user and system) and 48 minutes on 8 cores.
+From the clean-clone CI run on commit fb0a9cd, whose .ci/run took 267.0 CPU-minutes (user and system) and 50 minutes on 8 cores.
 
 | Bench | Runs | Longest run, min | All runs, CPU-min |
 |---|---|---|---|
-| biquad | 3 | 1.6 | 2.9 |
-| bp_load | 3 | 0.9 | 2.8 |
-| bracket | 3 | 6.3 | 11.2 |
+| biquad | 3 | 1.8 | 3.1 |
+| bp_load | 3 | 1.2 | 3.6 |
+| bracket | 3 | 6.8 | 13.0 |
 | buffer | 3 | 0.1 | 0.2 |
-| calibrate | 17 | 7.2 | 108.7 |
-| dac | 11 | 1.0 | 6.2 |
-| dac_step | 3 | 0.8 | 1.8 |
-| decision_noise | 3 | 2.2 | 3.5 |
+| calibrate | 17 | 7.3 | 107.8 |
+| dac | 11 | 1.1 | 6.4 |
+| dac_step | 3 | 1.2 | 2.2 |
+| decision_noise | 3 | 2.5 | 4.0 |
 | fsm_bench | 1 | 1.0 | 1.0 |
-| fsm_flow | 1 | 8.9 | 8.9 |
+| fsm_flow | 1 | 9.9 | 9.9 |
 | fsm_reset | 1 | 0.0 | 0.0 |
-| gm_tuned | 3 | 0.7 | 2.1 |
-| model | 3 | 7.3 | 12.7 |
+| gm_tuned | 3 | 0.9 | 2.4 |
+| model | 3 | 7.4 | 12.2 |
 | mux | 3 | 0.0 | 0.0 |
-| passband | 6 | 4.4 | 14.9 |
-| response | 3 | 7.4 | 14.8 |
-| stability | 3 | 16.5 | 29.3 |
+| passband | 6 | 5.6 | 18.4 |
+| response | 3 | 7.3 | 14.2 |
+| stability | 3 | 18.5 | 31.8 |
 | startup | 3 | 0.2 | 0.6 |
-| tuning | 3 | 16.4 | 23.4 |
-| all | 76 | | 244.9 |
+| tuning | 3 | 18.2 | 25.6 |
+| all | 76 | | 256.6 |
 
 <!-- end of cpu -->
 
